@@ -1,0 +1,33 @@
+* top level: leaf cells come from their own files or from the signed-off netlist
+.include xfmr.sp
+.include wire_loads.sp
+
+.subckt stepload_pa INP INN OUT EN MODE IREF VDDPA VDD GND
+
+* control and bias
+xctrl EN MODE en_b mode_i mode_b VDDPA GND ctrl
+xbias IREF EN en_b mode_i mode_b vg_drv vg_ab vg_cas VDD VDDPA GND bias
+
+* signal path
+xdriver INP INN drive_p drive_n vg_drv_driver EN vdd_driver GND driver
+xcore core_inp core_inn core_dp core_dn OUT vg_ab_core vg_cas_core en_b_core mode_i_core mode_b_core GND pa_core
+xxfmr dp dn vdd_tap OUT GND xfmr
+
+* driver to stage, 150 um of Metal5 a side
+xw_inp drive_p core_inp wire r=0.3 c=60f
+xw_inn drive_n core_inn wire r=0.3 c=60f
+
+* drains to the transformer ports; 0.15 ohm of thick metal and vias a side
+xw_dp core_dp dp wire r=0.15 c=120f
+xw_dn core_dn dn wire r=0.15 c=120f
+xw_tap VDDPA vdd_tap wire r=0.05 c=50f
+xw_vdd VDD vdd_driver wire r=0.2 c=80f
+
+* bias and control lines, 300 um of Metal2
+xw_vg_drv vg_drv vg_drv_driver wire r=30 c=40f
+xw_vg_ab vg_ab vg_ab_core wire r=30 c=40f
+xw_vg_cas vg_cas vg_cas_core wire r=30 c=40f
+xw_en_b en_b en_b_core wire r=30 c=40f
+xw_mode_i mode_i mode_i_core wire r=30 c=40f
+xw_mode_b mode_b mode_b_core wire r=30 c=40f
+.ends stepload_pa

@@ -1,0 +1,21 @@
+* lumped output transformer, 1:1, k 0.8, Q 12 per winding at 2.4 GHz
+* The specification's own part, so ideal L, K and R are used here and nowhere else.
+.subckt xfmr DP DN VDDPA OUT GND
+
+* primary halves, 1.7 nH from DP to DN
+* La = 0.53 nH and a half-to-half coupling of 0.6 give 2 La (1 + 0.6) = 1.70 nH
+Lpa DP np1 0.53n
+Rpa np1 VDDPA 1.068
+Lpb VDDPA np2 0.53n
+Rpb np2 DN 1.068
+
+* secondary, OUT to GND
+Ls OUT ns 1.70n
+Rs ns GND 2.136
+
+* couplings
+* each half carries half of the 1.36 nH primary-secondary mutual: 0.68 / sqrt(0.53 x 1.70) = 0.717
+Kpp Lpa Lpb 0.6
+Kpa Lpa Ls 0.717
+Kpb Lpb Ls 0.717
+.ends xfmr
