@@ -17,9 +17,9 @@ LOAD_OHM = 50.0
 CYCLES_PER_LEVEL = 17
 SETTLE = 5e-9
 WINDOW = 2e-9
-FIRST_DBM = -24.0
+FIRST_DBM = -10.0
 STEP_DB = 1.0
-LEVELS = 24
+LEVELS = 21
 MAX_STEP = 4e-12
 
 PROBES = {
@@ -131,10 +131,11 @@ def probe_figures(plot, position):
 
 def write_table(path, levels_dbm, levels):
     with open(path, "w") as handle:
-        handle.write("source_dbm,pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct\n")
+        handle.write("source_dbm,pin_dbm,pout_dbm,gain_db,pdc_mw,pae_pct,pdc_vddpa_mw,pdc_vdd_mw,pdc_iref_mw\n")
         for source, level in zip(levels_dbm, levels):
+            parts = ",".join(f"{part * 1e3:.3f}" for part in level.supplies)
             handle.write(f"{source:.2f},{level.pin_dbm:.3f},{level.pout_dbm:.3f},{level.gain_db:.3f},"
-                         f"{level.pdc * 1e3:.3f},{level.pae_pct:.3f}\n")
+                         f"{level.pdc * 1e3:.3f},{level.pae_pct:.3f},{parts}\n")
 
 
 def main():

@@ -6,8 +6,8 @@ device stress at the top drive level of the sweep, both load states
 .include cells/stepload_pa.sp
 .option method=gear reltol=1e-4
 
-* trapezoid of 0.3206 V a side, 50 ps edges: the drive sweep's top level of -1 dBm available
-.param swing=0.3206
+* trapezoid of 1.1375 V a side, 50 ps edges: the drive sweep's top level of 10 dBm available
+.param swing=1.1375
 vsp source_p 0 pulse({-swing} {swing} 0 50p 50p 158.33p 416.67p)
 vsn source_n 0 pulse({swing} {-swing} 0 50p 50p 158.33p 416.67p)
 

@@ -1,6 +1,7 @@
 """Flattening of a SPICE netlist down to the kit's devices, with ngspice's node names."""
 
 import pathlib
+import re
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
@@ -17,7 +18,7 @@ def _lines(path, roots, seen=None):
     seen.add(path.resolve())
     joined = []
     for raw in path.read_text(errors="replace").splitlines():
-        line = raw.split(";")[0].rstrip()
+        line = re.split(r"\s\$\s|\s\$$|;", raw)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and joined:

@@ -20,7 +20,7 @@ def dbm(watts):
 class Level:
     """Figures of one drive level."""
 
-    def __init__(self, pout, pin, pdc):
+    def __init__(self, pout, pin, pdc, supplies=()):
         if pin <= 0:
             raise MeasureError(f"input power {pin:.3g} W is not positive")
         if pdc <= 0:
@@ -28,6 +28,7 @@ class Level:
         self.pout = pout
         self.pin = pin
         self.pdc = pdc
+        self.supplies = list(supplies)
 
     @property
     def pout_dbm(self):
@@ -65,12 +66,12 @@ def measure_level(wave, frequency, start, length, load_ohm, output, inputs, supp
     pin = 0.0
     for voltage, current in inputs:
         pin += tones.power(*terms(voltage), *terms(current))
-    pdc = 0.0
+    parts = []
     for voltage, current in supplies:
         v_dc, _ = terms(voltage)
         i_dc, _ = terms(current)
-        pdc += v_dc * i_dc
-    return Level(pout, pin, pdc)
+        parts.append(v_dc * i_dc)
+    return Level(pout, pin, sum(parts), parts)
 
 
 def crossing(x, y, target):

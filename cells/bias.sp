@@ -1,0 +1,101 @@
+.subckt bias IREF EN EN_B MODE_I MODE_B VG_DRV VG_AB VG_CAS VDD VDDPA GND
+
+* reference, 5 uA a finger of 1u/2u
+XMref IREF IREF GND GND sg13_lv_nmos w=10u l=2u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 50 uA, long l for matching
+XCref IREF GND cap_cmim w=58u l=58u $ 5 pf against switching kicks, free since IREF never stops
+
+* driver replica, 25 uA (FF) or 20 uA (BO) into a 1:12 mirror at VDD
+XNdrv drv_sink IREF GND GND sg13_lv_nmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ 4 units
+XNdrv_step drv_step IREF GND GND sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ fifth unit, FF only
+XSdrv drv_gate EN drv_sink GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ enable, a few mv at 20 uA
+XSdrv_mode drv_step_on MODE_B drv_step GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, 5 uA
+XSdrv_step drv_gate EN drv_step_on GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XPdrv drv_gate drv_gate VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for low vdsat, the copy has 0.3 v at VDD 1.08 v
+XPdrv_out VG_DRV drv_gate VDD VDD sg13_lv_pmos w=96u l=0.5u ng=12 as=20.64p ad=18.24p ps=117.2u pd=100.6u $ 12 copies, 300 uA
+XPdrv_off drv_gate EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the mirror off while disabled
+XMdrv VG_DRV VG_DRV drv_foot GND sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one finger of the driver, 1/50 of a side
+XFdrv drv_foot EN GND GND sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 4000u footer scaled 1/100, it carries both sides
+XDdrv VG_DRV EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static load only
+
+* class-AB replica loop
+* the m1 copy sits under an m3 copy gated from VG_CAS, so its drain rests where
+* m1's drain does. the lv pmos diode on top tracks VDDPA and leaves the m3 copy
+* at least 0.45 v of vds at every corner, which an hv pmos or a follower did not.
+XPab_diode ab_top ab_top VDDPA VDDPA sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ 6 units, vsd stays near vsg
+XPab_copy ab_fold ab_top VDDPA VDDPA sg13_lv_pmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 5 units, 25 uA against the sink
+XPab_cas ab_error GND ab_fold VDDPA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ keeps the lv copy under 1.2 v
+XCab ab_top VG_CAS ab_mid GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ m3 copy, 2000u/200 in its 5 um fingers
+XMab ab_mid VG_AB GND GND sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one finger of m1, 1000u/200, 30 uA
+
+XNab ab_sink IREF GND GND sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.48u pd=8.28u $ 30 uA in both states
+XNab_step ab_step IREF GND GND sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 10 uA more in FF, so BO is 0.75
+XSab ab_error EN ab_sink GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a few mv at 30 uA
+XSab_mode ab_step_on MODE_B ab_step GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, 10 uA
+XSab_step ab_error EN ab_step_on GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XDab_error ab_error EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, keeps XNab_out off
+
+* class-AB output stage
+XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 uA
+XPab_out VG_AB pbias VDDPA VDDPA sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 units of pbias, 20 uA
+XCab_miller ab_error ab_zero cap_cmim w=26u l=26u $ about 1 pf
+XRab_zero ab_zero VG_AB GND rppd w=1u l=19u b=0 $ 5 kohm, zero against the output pole
+XDab VG_AB EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lines empty through their own 2 kohm
+
+* shared pmos bias, 10 uA
+XNpbias pbias_sink IREF GND GND sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 units
+XSpbias pbias EN pbias_sink GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, 10 uA
+XPpbias pbias pbias VDDPA VDDPA sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 2 units of 8u/2u
+
+* cascode gate, 50 uA through 1.4 kohm below VDDPA
+XPcas_top cas_top EN_B VDDPA VDDPA sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ about 250 ohm on, part of the drop
+XRcas cas_top VG_CAS GND rppd w=2u l=9u b=0 $ 1.2 kohm, so the cascode gate sits about 70 mv below VDDPA
+XScas VG_CAS EN cas_sink GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ also shields the lv sink from VDDPA
+XNcas cas_sink IREF GND GND sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ short l keeps the boost copy small, about 50 uA
+XDcas VG_CAS EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the stage pulls its own gates
+
+* wake timer
+* a mirrored 5 uA charges 2 pf, so the window follows IREF and the inverter
+* threshold rather than an rc product.
+XPramp wake_ramp pbias VDDPA VDDPA sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 unit, 5 uA
+XCramp wake_ramp GND cap_cmim w=36u l=36u $ about 2 pf, 300 ns to the threshold
+XSreset wake_ramp EN_B GND GND sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ empties 2 pf in about 5 ns
+XNramp ramp_low wake_ramp GND GND sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long l limits crowbar current
+XPramp_inv ramp_low wake_ramp VDDPA VDDPA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ threshold near 0.8 v
+
+* window logic, sized by fan-out
+XNnand_en wake_n EN nand_mid GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNnand_ramp nand_mid ramp_low GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPnand_en wake_n EN VDDPA VDDPA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPnand_ramp wake_n ramp_low VDDPA VDDPA sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNwake wake wake_n GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPwake wake wake_n VDDPA VDDPA sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNwake_b wake_b wake GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPwake_b wake_b wake VDDPA VDDPA sg13_hv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* hold lags wake by two stages, so each line is let go before its boost
+* branch collapses
+XNhold hold wake_b GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPhold hold wake_b VDDPA VDDPA sg13_hv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XNhold_b hold_b hold GND GND sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPhold_b hold_b hold VDDPA VDDPA sg13_hv_pmos w=24u l=0.45u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+
+* class-AB boost at the density of the output stage
+* the boost nmos samples ab_error and holds it when the line switch opens, so
+* the step of the dying boost branch never couples back into the loop.
+XPab_boost ab_pull hold_b VDDPA VDDPA sg13_hv_pmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ about 250 ohm on
+XRab_boost ab_pull ab_fast GND rppd w=2u l=6u b=0 $ 0.8 kohm, about 1.2 mA with the switch
+XNab_boost ab_fast ab_boost_gate GND GND sg13_lv_nmos w=128u l=0.5u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u $ 64 times the output nmos
+XSab_sample ab_boost_gate wake ab_error GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, to inject little charge
+XDab_boost ab_boost_gate hold_b GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XSab_line VG_AB wake ab_fast GND sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 ohm, little injected charge
+
+* cascode boost, 20 copies of the slow path at 1 mA
+XPcas_boost cas_fast_top hold_b VDDPA VDDPA sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=152p ps=894.2u pd=830.4u $ 20 times XPcas_top
+XRcas_boost cas_fast_top cas_fast GND rppd w=2u l=9u b=0 m=20 $ 20 copies of XRcas, so no offset when the window closes
+XScas_boost cas_fast hold cas_fast_sink GND sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ 20 times XScas
+XNcas_boost cas_fast_sink cas_fast_gate GND GND sg13_lv_nmos w=80u l=0.5u ng=80 as=15.5p ad=15.2p ps=113u pd=110.4u $ 20 times XNcas, 1 mA
+XScas_sample cas_fast_gate wake IREF GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sampled gate keeps the drain step off IREF
+XDcas_boost cas_fast_gate hold_b GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XScas_line VG_CAS wake_b cas_fast VDDPA sg13_hv_pmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ pmos, as the line sits near VDDPA
+
+.ends bias

@@ -1,0 +1,46 @@
+* differential cascode power stage
+.subckt power_stage INP INN DP DN VG_AB VG_CAS EN_B GND
+
+* input coupling and class-ab gate feed
+* 10 pf passes nearly all of the driver swing against about 1.3 pf of gate
+XCcp INP GP cap_cmim w=81.6u l=81.6u
+XCcn INN GN cap_cmim w=81.6u l=81.6u
+* 2 kohm is well above the 30 ohm driver load and settles the gate in about 20 ns
+XRbp GP VG_AB GND rppd w=1u l=7.4u
+XRbn GN VG_AB GND rppd w=1u l=7.4u
+* the shared feed point carries the gates' even-order current, so it is held here rather than by the bias output
+XCab VG_AB GND cap_cmim w=73u l=73u
+
+* common source pair
+* 1 mm gives the peak current from the gate swing the driver can reach
+XM1 XP GP GND GND sg13_lv_nmos w=1000u l=0.13u ng=200 as=191.5p ad=190p ps=1086.6u pd=1076u
+XM2 XN GN GND GND sg13_lv_nmos w=1000u l=0.13u ng=200 as=191.5p ad=190p ps=1086.6u pd=1076u
+
+* common gate pair
+* 2 mm carries the peak current at ss_hot with the gate near vddpa
+* The hv model puts a fixed 35 ohm in every instance's gate, which with 3.7 pf of gate
+* would pole at 1.2 ghz. Each side is therefore twenty separate 100 um devices, and the
+* layout must draw them as separate devices too.
+XM3 DP CGP XP GND sg13_hv_nmos w=100u l=0.45u ng=20 m=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XM4 DN CGN XN GND sg13_hv_nmos w=100u l=0.45u ng=20 m=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+
+* cascode gate decoupling and feed
+* 10 pf is about 7 ohm at 2.4 ghz, small against 1/gm of the cascode
+XCgp CGP GND cap_cmim w=81.6u l=81.6u
+XCgn CGN GND cap_cmim w=81.6u l=81.6u
+* 1 kohm with 10 pf settles in 10 ns at wake-up
+XRgp CGP VG_CAS GND rppd w=1u l=3.6u
+XRgn CGN VG_CAS GND rppd w=1u l=3.6u
+
+* cascode gate pull-down when disabled
+* 10 um discharges 10 pf within tens of ns and leaks little when off
+XMsp CGP EN_B GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsn CGN EN_B GND GND sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* drain to gate stabiliser
+* 2.4 kohm and 45 ff load each drain with about 0.3 ms, a third of the loss of a 1 kohm and 0.1 pf network
+XRfp DP FP GND rsil w=2u l=700u
+XCfp FP GP cap_cmim w=5.5u l=5.5u
+XRfn DN FN GND rsil w=2u l=700u
+XCfn FN GN cap_cmim w=5.5u l=5.5u
+.ends power_stage
