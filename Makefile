@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all tables test signoff clean
+.PHONY: all tables test signoff drive-checks clean
 
 all: tables
 
@@ -14,6 +14,10 @@ test:
 
 signoff:
 	signoff run signoff/stepload_pa.toml
+
+# method checks of the drive bench at tt, outside CI; results go to doc/design_notes.rst
+drive-checks:
+	$(PYTHON) scripts/drive_checks.py --corner tt --dir build/checks/tt
 
 clean:
 	rm -rf build

@@ -17,9 +17,9 @@ LOAD_OHM = 50.0
 CYCLES_PER_LEVEL = 17
 SETTLE = 5e-9
 WINDOW = 2e-9
-FIRST_DBM = -10.0
+FIRST_DBM = -12.0
 STEP_DB = 1.0
-LEVELS = 21
+LEVELS = 24
 MAX_STEP = 4e-12
 
 PROBES = {
@@ -27,18 +27,23 @@ PROBES = {
     "vd_m1n": "v(xdut.xcore.xstage.xn)",
     "vg_m1p": "v(xdut.xcore.xstage.gp)",
     "vg_m1n": "v(xdut.xcore.xstage.gn)",
+    "vg_m3p": "v(xdut.xcore.xstage.cgp)",
+    "vg_ab": "v(xdut.vg_ab)",
 }
 
 
-def amplitude(level_dbm):
-    """Trapezoid swing of each side's source for a given available carrier power.
+def carrier(level_dbm):
+    """Carrier amplitude of each side's source for a given available power.
 
-    The carrier of a +-A trapezoid with edge time tr is 4A/pi sinc(tr/T), and
-    the two sides in antiphase behind 50 ohm each make a 100 ohm source.
+    The two sides in antiphase behind 50 ohm each make a 100 ohm source.
     """
-    carrier = math.sqrt(8 * 2 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10)) / 2
+    return math.sqrt(8 * 2 * SOURCE_OHM * 1e-3 * 10 ** (level_dbm / 10)) / 2
+
+
+def amplitude(level_dbm):
+    """Trapezoid swing whose carrier, 4A/pi sinc(tr/T), matches carrier()."""
     x = math.pi * EDGE / PERIOD
-    return carrier / (4 / math.pi * math.sin(x) / x)
+    return carrier(level_dbm) / (4 / math.pi * math.sin(x) / x)
 
 
 def trapezoid(levels_dbm):
@@ -64,12 +69,19 @@ def pwl(points, sign):
     return "\n".join(lines)
 
 
-def deck(context, state, points, stop):
+def trapezoid_sources(points):
+    return f"""vsp source_p 0 pwl(
+{pwl(points, 1)} )
+vsn source_n 0 pwl(
+{pwl(points, -1)} )"""
+
+
+def deck(context, state, source, stop):
     mode = context.params["vdd"] if state == "bo" else 0.0
     probes = " ".join(PROBES.values())
     return f"""drive {state}
 {context.includes()}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 vvddpa vddpa 0 {context.params['vdd']}
 vvdd vdd 0 {context.params['vdd_core']}
 iref 0 iref 50u
@@ -77,10 +89,7 @@ ven en_source 0 {context.params['vdd']}
 ren en_source en 100
 vmode mode_source 0 {mode}
 rmode mode_source mode 100
-vsp source_p 0 pwl(
-{pwl(points, 1)} )
-vsn source_n 0 pwl(
-{pwl(points, -1)} )
+{source}
 rsp source_p sense_p {SOURCE_OHM}
 rsn source_n sense_n {SOURCE_OHM}
 vmp sense_p inp 0
@@ -96,24 +105,32 @@ write drive.raw
 """
 
 
-def sweep(context, state, levels_dbm):
-    points, stop = trapezoid(levels_dbm)
-    context.run(state, deck(context, state, points, stop))
-    plot = rawfile.read_one(context.folder / state / "drive.raw", "transient")
+def waveforms(plot):
     time = plot["time"]
     wave = {name: (time, plot[name]) for name in
             ["v(out)", "v(inp)", "v(inn)", "i(vmp)", "i(vmn)", "v(vddpa)", "v(vdd)", "v(iref)"]}
     wave["i_vddpa"] = (time, -plot["i(vvddpa)"])
     wave["i_vdd"] = (time, -plot["i(vvdd)"])
     wave["i_iref"] = (time, 50e-6 + 0 * time)
-    levels = []
+    return wave
+
+
+def measure(wave, start):
+    return pa.measure_level(
+        wave, FREQUENCY, start, WINDOW, LOAD_OHM, "v(out)",
+        [("v(inp)", "i(vmp)"), ("v(inn)", "i(vmn)")],
+        [("v(vddpa)", "i_vddpa"), ("v(vdd)", "i_vdd"), ("v(iref)", "i_iref")])
+
+
+def sweep(context, state, levels_dbm, source=None, name=None):
+    """Levels of one state; source defaults to the trapezoid of levels_dbm."""
+    points, stop = trapezoid(levels_dbm)
+    name = name or state
+    context.run(name, deck(context, state, source or trapezoid_sources(points), stop))
+    plot = rawfile.read_one(context.folder / name / "drive.raw", "transient")
+    wave = waveforms(plot)
     level_length = CYCLES_PER_LEVEL * PERIOD
-    for index in range(len(levels_dbm)):
-        start = index * level_length + SETTLE
-        levels.append(pa.measure_level(
-            wave, FREQUENCY, start, WINDOW, LOAD_OHM, "v(out)",
-            [("v(inp)", "i(vmp)"), ("v(inn)", "i(vmn)")],
-            [("v(vddpa)", "i_vddpa"), ("v(vdd)", "i_vdd"), ("v(iref)", "i_iref")]))
+    levels = [measure(wave, index * level_length + SETTLE) for index in range(len(levels_dbm))]
     return levels, plot
 
 

@@ -1,16 +1,17 @@
 quiescent power, EN high, no drive, both load states
+* EN rises at 20 ns, so the operating point is taken with every branch off
 .include cells/driver.sp
 .include cells/bias.sp
 .include cells/ctrl.sp
 .include cells/pa_core.sp
 .include cells/stepload_pa.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * full-power copy
 vvddpa_ff vddpa_ff 0 {vdd}
 vvdd_ff vdd_ff 0 {vdd_core}
 iref_ff 0 iref_ff 50u
-ven_ff en_source_ff 0 {vdd}
+ven_ff en_source_ff 0 pwl(0 0 20n 0 21n {vdd})
 ren_ff en_source_ff en_ff 100
 rmode_ff mode_ff 0 100
 rsp_ff inp_ff 0 50
@@ -22,7 +23,7 @@ rload_ff out_ff 0 50
 vvddpa_bo vddpa_bo 0 {vdd}
 vvdd_bo vdd_bo 0 {vdd_core}
 iref_bo 0 iref_bo 50u
-ven_bo en_source_bo 0 {vdd}
+ven_bo en_source_bo 0 pwl(0 0 20n 0 21n {vdd})
 ren_bo en_source_bo en_bo 100
 vmode_bo mode_source_bo 0 {vdd}
 rmode_bo mode_source_bo mode_bo 100

@@ -4,7 +4,7 @@ supply current, EN low, no drive, both load states
 .include cells/ctrl.sp
 .include cells/pa_core.sp
 .include cells/stepload_pa.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * full-power copy
 vvddpa_ff vddpa_ff 0 {vdd}

@@ -43,6 +43,7 @@ def two_port_deck(context, state, schematic):
     return f"""stability {state}
 {context.includes(schematic)}
 {sources(context, state)}
+.option rshunt=1e12
 vp inp 0 dc 0 ac 0
 vn inn 0 dc 0 ac 0
 vo out 0 dc 0 ac 0
@@ -93,7 +94,7 @@ def kick_deck(context, state):
 {context.includes()}
 {includes}
 {sources(context, state)}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 rsp INP 0 50
 rsn INN 0 50
 rload OUT 0 50

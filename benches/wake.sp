@@ -4,7 +4,7 @@ wake-up after EN low for 3 us, 300 ns, 100 ns and 20 ns, no drive
 .include cells/ctrl.sp
 .include cells/pa_core.sp
 .include cells/stepload_pa.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * EN edges of 1 ns, rising at 3, 6.302, 9.404 and 12.426 us
 ven en_source 0 pwl(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0 6.302u 0 6.303u {vdd} 9.302u {vdd} 9.303u 0

@@ -1,4 +1,3 @@
-* switched capacitor bank across the primary
 .subckt bank_primary DP DN MODE_I MODE_B GND
 
 * series capacitors

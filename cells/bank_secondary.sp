@@ -1,4 +1,3 @@
-* switched capacitor bank on the secondary
 .subckt bank_secondary OUT MODE_I MODE_B GND
 
 * 2.1 pf in series with the ground-side capacitor, plus the fixed part, gives about 2.5 pf on out in full power

@@ -1,4 +1,3 @@
-* power stage with both tuning banks
 .include power_stage.sp
 .include bank_primary.sp
 .include bank_secondary.sp

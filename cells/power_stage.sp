@@ -1,24 +1,25 @@
-* differential cascode power stage
 .subckt power_stage INP INN DP DN VG_AB VG_CAS EN_B GND
 
 * input coupling and class-ab gate feed
 * 10 pf passes nearly all of the driver swing against about 1.3 pf of gate
 XCcp INP GP cap_cmim w=81.6u l=81.6u
 XCcn INN GN cap_cmim w=81.6u l=81.6u
-* 2 kohm is well above the 30 ohm driver load and settles the gate in about 20 ns
-XRbp GP VG_AB GND rppd w=1u l=7.4u
-XRbn GN VG_AB GND rppd w=1u l=7.4u
+* 250 ohm sets the gate's bias time constant with Cc near 3 ns, so the class-ab operating point follows a drive step within the sweep's 5 ns settle
+XRbp GP VG_AB GND rppd w=8u l=7.4u
+XRbn GN VG_AB GND rppd w=8u l=7.4u
 * the shared feed point carries the gates' even-order current, so it is held here rather than by the bias output
 XCab VG_AB GND cap_cmim w=73u l=73u
 
 * common source pair
 * 1 mm gives the peak current from the gate swing the driver can reach
+* rest at 11 ua/um, gm/id 12.5 (gm/id table sg13_lv_nmos_l130n, vgs 0.525 v)
 XM1 XP GP GND GND sg13_lv_nmos w=1000u l=0.13u ng=200 as=191.5p ad=190p ps=1086.6u pd=1076u
 XM2 XN GN GND GND sg13_lv_nmos w=1000u l=0.13u ng=200 as=191.5p ad=190p ps=1086.6u pd=1076u
 
 * common gate pair
 * 2 mm carries the peak current at ss_hot with the gate near vddpa
-* The hv model puts a fixed 35 ohm in every instance's gate, which with 3.7 pf of gate
+* 60 ua/um at the 120 ma peak needs vgs 1.26 v (gm/id table sg13_hv_nmos_l450n)
+* the hv model puts a fixed 35 ohm in every instance's gate, which with 3.7 pf of gate
 * would pole at 1.2 ghz. Each side is therefore twenty separate 100 um devices, and the
 * layout must draw them as separate devices too.
 XM3 DP CGP XP GND sg13_hv_nmos w=100u l=0.45u ng=20 m=20 as=20.5p ad=19p ps=118.2u pd=107.6u

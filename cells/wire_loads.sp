@@ -1,5 +1,3 @@
-* estimated interconnect between blocks, as kit parasitic elements
-
 * pi section: series resistance, half the wiring capacitance at each end
 .subckt wire A B r=0.1 c=10f
 xr A B Rparasitic r={r}

@@ -1,9 +1,8 @@
-* lumped output transformer, 1:1, k 0.8, Q 12 per winding at 2.4 GHz
-* The specification's own part, so ideal L, K and R are used here and nowhere else.
+* ideal coupled inductors, because the transformer lies outside the drawn core and the kit has no inductor model
 .subckt xfmr DP DN VDDPA OUT GND
 
 * primary halves, 1.7 nH from DP to DN
-* La = 0.53 nH and a half-to-half coupling of 0.6 give 2 La (1 + 0.6) = 1.70 nH
+* la = 0.53 nh and a half-to-half coupling of 0.6 give 2 La (1 + 0.6) = 1.70 nH
 Lpa DP np1 0.53n
 Rpa np1 VDDPA 1.068
 Lpb VDDPA np2 0.53n
