@@ -35,8 +35,16 @@ XSab_step ab_error EN ab_step_on GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=
 XDab_error ab_error EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, keeps XNab_out off
 
 * class-AB output stage
+* at 300 uA it also charges the line at wake-up, so the class-AB line needs no boost branch
 XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=30u l=0.5u ng=15 as=6.8p ad=5.7p ps=46.8u pd=35.7u $ 300 uA, the gates' pumped charge is returned within a few ns
-XPab_out VG_AB pbias VDDPA VDDPA sg13_hv_pmos w=480u l=2u ng=60 as=122p ad=120p ps=618u pd=600u $ 60 units of pbias, 300 uA
+XPab_out VG_AB ab_pull_gate VDDPA VDDPA sg13_hv_pmos w=240u l=0.5u ng=30 as=49.4p ad=45.6p ps=279.4u pd=250.8u $ 30 units of its own diode, 300 uA
+
+* pull-up bias of the output stage
+* its own 10 uA diode at short l, because 300 uA of long-l copies on pbias slowed the wake timer
+XNab_pull ab_pull_sink IREF GND GND sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 units
+XSab_pull ab_pull_gate EN ab_pull_sink GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, 10 uA
+XPab_pull ab_pull_gate ab_pull_gate VDDPA VDDPA sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 unit
+XPab_pull_off ab_pull_gate EN VDDPA VDDPA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the output pmos off while disabled
 XCab_miller ab_error ab_zero cap_cmim w=26u l=26u $ about 1 pf
 XRab_zero ab_zero VG_AB GND rppd w=1u l=19u b=0 $ 5 kohm, zero against the output pole
 XDab VG_AB EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lines empty through their own 2 kohm
@@ -78,16 +86,6 @@ XNhold hold wake_b GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 XPhold hold wake_b VDDPA VDDPA sg13_hv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XNhold_b hold_b hold GND GND sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPhold_b hold_b hold VDDPA VDDPA sg13_hv_pmos w=24u l=0.45u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-
-* class-AB boost at the density of the output stage
-* the boost nmos samples ab_error and holds it when the line switch opens, so
-* the step of the dying boost branch never couples back into the loop.
-XPab_boost ab_pull hold_b VDDPA VDDPA sg13_hv_pmos w=40u l=0.45u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u $ about 250 ohm on
-XRab_boost ab_pull ab_fast GND rppd w=2u l=6u b=0 $ 0.8 kohm, about 1.2 mA with the switch
-XNab_boost ab_fast ab_boost_gate GND GND sg13_lv_nmos w=128u l=0.5u ng=64 as=24.92p ad=24.32p ps=156.9u pd=152.3u $ 64 times the density of the output nmos at its 20 uA a unit
-XSab_sample ab_boost_gate wake ab_error GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, to inject little charge
-XDab_boost ab_boost_gate hold_b GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
-XSab_line VG_AB wake ab_fast GND sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 ohm, little injected charge
 
 * cascode boost, 20 copies of the slow path at 1 mA
 XPcas_boost cas_fast_top hold_b VDDPA VDDPA sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=152p ps=894.2u pd=830.4u $ 20 times XPcas_top

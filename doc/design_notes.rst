@@ -33,11 +33,79 @@ Bias feed point of the class-AB gates
 
 With the bias block's real output in place of an ideal source, FF P1dB fell
 from 17.2 to 15.1 dBm and PAE at P1dB from 23.9 to 18.1%. The same loss was
-reproduced with an ideal VG_AB behind 5 kohm. The two 2 kohm gate feeds meet at
-VG_AB, which carries the gates' even-order current, and a source impedance
-there moves the class-AB operating point with drive. An 8 pF cap_cmim now holds
-VG_AB inside power_stage. Wake-up at tt did not move (199.9 ns before and after,
-wake bench run outside signoff).
+reproduced with an ideal VG_AB behind 5 kohm. The two gate feeds meet at VG_AB,
+which carries the gates' even-order current, and a source impedance there moves
+the class-AB operating point with drive. An 8 pF cap_cmim now holds VG_AB
+inside power_stage.
+
+Class-AB bias settling within the sweep
+---------------------------------------
+
+The drive bench measures each level 5 ns after a 1 dB step. The first
+measurement check held one level (5 dBm of available drive, near FF P1dB at
+tt) for 200 ns from zero drive. The output rose from 15.2 dBm at 5 ns to
+17.3 dBm at 198 ns and PAE from 16.6 to 22.6%, where the sweep had read about
+16.3 dBm at that level. The M1 gate mean fell by 90 mV when the drive came on,
+because the gate's nonlinear capacitance draws charge through Cc, and it came
+back through Rb and VG_AB in about 150 ns. Two time constants set the recovery.
+Rb (2 kohm) against Cc and the gate (11.3 pF) gave 23 ns, and the bias output
+stage, a common source at 20 uA, recharged the VG_AB decoupling far more slowly.
+
+Rb is now 250 ohm (about 3 ns with Cc), which did not cost gate drive because
+the gate's own reactance is about 50 ohm. A 30 pF VG_AB decoupling with the
+bias output stage left at 20 uA still missed the check (0.73 dB and 2.2 points),
+so the output stage now runs at 300 uA, its pull-up from a diode of its own at
+short L. That broke the class-AB wake-up boost: the boost copy no longer matched
+the stronger output stage, the loop moved ab_error by 38 mV to hold the line,
+and the window's close kicked VG_AB by 6 mV at ss_hot, which read as 381 ns of
+settling. The 300 uA stage charges the line on its own in 97 to 151 ns
+(``signoff sim ... wake``, tt, ss_hot, ss_cold, ff_hot), so the class-AB boost
+branch was removed and the window now serves the cascode line alone. The check
+afterwards (``make drive-checks``, schematic, tt) compares
+the sweep's level nearest P1dB with the same level held for 200 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - In the sweep
+     - Held 200 ns
+     - Shift
+     - Allowed
+   * - Pout at 6 dBm of drive
+     - 17.200 dBm
+     - 17.309 dBm
+     - 0.110 dB
+     - 0.2 dB
+   * - PAE at 6 dBm of drive
+     - 21.731%
+     - 22.098%
+     - 0.367 points
+     - 0.5 points
+
+Trapezoid against sine drive
+----------------------------
+
+The second measurement check (``make drive-checks``, schematic, tt) repeats
+the FF sweep with a sine of the same carrier power in place of the 50 ps
+trapezoid. The trapezoid's third harmonic flatters the result:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Trapezoid
+     - Sine
+   * - FF P1dB
+     - 17.198 dBm
+     - 16.466 dBm
+   * - PAE at FF P1dB
+     - 21.728%
+     - 19.879%
+
+The specification's drive is the trapezoid with real edges, so sign-off keeps
+it. The 0.7 dB and 1.8 points are the margin that a sine-driven measurement
+would need.
 
 Back-off load and network loss
 ------------------------------

@@ -74,7 +74,10 @@ yet, the case stands in ``signoff/pending``.
      - Blocks wake_class_ab and wake_cascode.
      - A window of at least 250 ns at the fastest corner, at least 1 mA of
        charge through low-impedance switches, re-armed through an sg13_hv
-       switch on EN_B within 10 ns, gate feeds of 2 kohm or less.
+       switch on EN_B within 10 ns, gate feeds of 2 kohm or less. As built,
+       the window's 1 mA branch charges the cascode line, and the class-AB
+       line is charged by its own 300 uA output stage (design notes,
+       class-AB bias settling).
      - Wake bench with EN low for 3 us, 300 ns, 100 ns and 20 ns, at every
        corner.
    * - 6
