@@ -24,9 +24,10 @@ at tt and 0.29 V at ss_hot in a block run with an M1 load behind 10 pF. The
 linear drain swing of a resistor load is bounded by about (VDD - Vdsat)/2, and
 the M1 gate capacitance takes about 10 mA of the 15 mA at 2.4 GHz, so no
 resizing within the plan reaches 0.45 V. The whole chain still compresses
-inside the sweep because the stage expands first: the drive bench at tt shows
-M1's largest gate amplitude at P1dB of 0.41 V (``vg_m1_amp_v``). The case is
-kept open for ss_hot, where P1dB is thinnest.
+inside the sweep because the stage expands first. The drive bench shows M1's
+largest gate amplitude at P1dB of 0.40 V at tt and 0.33 V at ss_hot
+(``vg_m1_amp_v``), and FF P1dB at ss_hot is 11.7 dBm. The case stays open in
+``signoff/pending``.
 
 Bias feed point of the class-AB gates
 --------------------------------------
@@ -73,14 +74,14 @@ the sweep's level nearest P1dB with the same level held for 200 ns:
      - Shift
      - Allowed
    * - Pout at 6 dBm of drive
-     - 17.200 dBm
-     - 17.309 dBm
+     - 17.201 dBm
+     - 17.310 dBm
      - 0.110 dB
      - 0.2 dB
    * - PAE at 6 dBm of drive
-     - 21.731%
+     - 21.730%
      - 22.098%
-     - 0.367 points
+     - 0.368 points
      - 0.5 points
 
 Trapezoid against sine drive
@@ -97,14 +98,14 @@ trapezoid. The trapezoid's third harmonic flatters the result:
      - Trapezoid
      - Sine
    * - FF P1dB
-     - 17.198 dBm
-     - 16.466 dBm
+     - 17.188 dBm
+     - 16.459 dBm
    * - PAE at FF P1dB
-     - 21.728%
-     - 19.879%
+     - 21.708%
+     - 19.866%
 
 The specification's drive is the trapezoid with real edges, so sign-off keeps
-it. The 0.7 dB and 1.8 points are the margin that a sine-driven measurement
+it. The 0.73 dB and 1.8 points are the margin that a sine-driven measurement
 would need.
 
 Back-off load and network loss
@@ -124,10 +125,12 @@ at 2.4 GHz:
   the 1 kohm and 0.1 pF stabiliser. The stabiliser is now 2.4 kohm and 45 fF.
 
 The FF load was then lowered to 31.7 ohm and BO set at 50.8 ohm (ratio 1.60,
-network efficiency 0.68 and 0.69). The drive bench gives a PAE gain of
-2.55 points at tt but PAE at P1dB falls to 19.7%, because FF at the lower load
-needs more current for the same swing. FF at 34.9 ohm gave 22.4% and a PAE gain
-of 1.9 points. The trade is left open: PAE at P1dB is in ``signoff/pending``.
+network efficiency 0.68 and 0.69). Before the class-AB settling fix below, the
+drive bench gave a PAE gain of 2.55 points at tt with PAE at P1dB of 19.7%,
+where FF at 34.9 ohm had given 22.4% and 1.9 points, because FF at the lower
+load needs more current for the same swing. After the fix the whole sign-off
+run gives 2.94 points and 21.7% at tt. PAE at P1dB stays in
+``signoff/pending``.
 
 Ground port name in ngspice
 ---------------------------
@@ -145,3 +148,45 @@ The bias first set VG_CAS 0.2 V below VDDPA. The power stage gives its highest
 P1dB with the cascode gate at VDDPA (block run at ss_hot: 14.7 dBm at
 VDDPA - 0.1 V, 16.0 dBm at VDDPA), so the drop was cut to about 70 mV with a
 1.2 kohm resistor and a wider enable switch.
+
+Distance from the plan's budget
+-------------------------------
+
+The plan budgets FF P1dB, PAE at P1dB and the PAE gain at tt and ss_hot. The
+table gives the whole sign-off run of this revision (schematic) against that
+budget, and against the specification's limit at the corners that the budget
+does not cover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FF P1dB (budget or limit)
+     - PAE at P1dB (budget or limit)
+     - PAE gain (budget or limit)
+   * - tt
+     - 17.19 dBm (budget 17.3, -0.11 dB)
+     - 21.7% (budget 28, -6.3 points)
+     - 2.94 points (budget 4.4, -1.46)
+   * - ss_hot
+     - 11.66 dBm (budget 15.8, -4.14 dB)
+     - 9.8% (budget 25, -15.2 points)
+     - 1.55 points (budget 3.9, -2.35)
+   * - ss_cold
+     - 14.85 dBm (limit 15, -0.15 dB)
+     - 17.3% (limit 22, -4.7 points)
+     - 2.98 points (limit 2.5, +0.48)
+   * - ff_hot
+     - 18.28 dBm (limit 15, +3.28 dB)
+     - 22.6% (limit 22, +0.6 points)
+     - 2.06 points (limit 2.5, -0.44)
+   * - ff_cold
+     - 20.20 dBm (limit 15, +5.20 dB)
+     - 31.3% (limit 22, +9.3 points)
+     - 3.04 points (limit 2.5, +0.54)
+
+PAE misses the budget at every budgeted corner mostly through the driver
+(36 mW at rest and about 47 mW at P1dB at tt, against the budget's 36 mW) and
+the network's efficiency (0.68, against the budget's 0.745). At ss_hot the
+driver limits the class-AB gate swing at VDD 1.08 V, so FF saturates near
+13.3 dBm.

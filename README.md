@@ -1,0 +1,110 @@
+# stepload_pa
+
+stepload_pa is a 2.4 GHz differential CMOS power amplifier in IHP SG13G2 for the
+transmit path of a duty-cycled low-power radio. A resistor-loaded driver feeds a
+cascode class-AB stage whose drains drive the primary of a lumped centre-tapped
+transformer into 50 ohm. The MODE pin selects one of two load states. In the
+full-power state (FF) a capacitor bank on the secondary sets a low drain load.
+In the back-off state (BO) that bank is switched out and a bank across the
+primary is switched in, so the drains see a higher load and swing closer to the
+supply at 4 dB below FF P1dB (dynamic load modulation). BO also lowers the
+driver and class-AB currents through the bias block.
+
+```
+ INP --+--[Cin]--+                 pa_core (drawn core, not drawn yet)                 xfmr (lumped, k 0.8, Q 12)
+     100 ohm    driver --[Cc]--+-- M1 (lv, CS) -- M3 (hv, CG) --+-- DP ==+  +----------------- OUT -- 50 ohm
+ INN --+--[Cin]--+  (EN footer) |   Rb to VG_AB   gate: 10 pF, EN_B |       |  | VDDPA   bank_secondary
+                                |   rsil+cmim drain to gate         +  bank_primary (C, SW, C)   (C, SW, 8C)
+                                +-- M2 ----------- M4 --------------+-- DN ==+
+ IREF, EN, MODE -- bias -- VG_DRV, VG_AB, VG_CAS          EN, MODE -- ctrl -- EN_B, MODE_I, MODE_B (0 to VDDPA)
+```
+
+## Results
+
+All figures are from the schematic with estimated wire loads
+(`cells/wire_loads.sp`), from the whole sign-off run
+`signoff run signoff/stepload_pa.toml` of this revision. The drawn and
+extracted core is not built yet, so no figure is from an extracted layout, and
+the model is not built yet. Bold figures miss their limit and stand in
+`signoff/pending`.
+
+| Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Output P1dB, FF | dBm | at least 15 | 17.2 | **11.7** | **14.8** | 18.3 | 20.2 |
+| PAE at FF P1dB | % | at least 22 | **21.7** | **9.80** | **17.3** | 22.6 | 31.3 |
+| PAE gain of BO at 4 dB below FF P1dB | points | at least 2.5 | 2.94 | **1.55** | 2.98 | **2.06** | 3.04 |
+| BO compression there (negative: expansion) | dB | at most 1 | -1.78 | -0.71 | -1.11 | -2.02 | -2.53 |
+| Rollett K, 0.1 to 10 GHz, both states |  | above 1 | 153 | 210 | 130 | 181 | 109 |
+| Largest abs(Delta), both states |  | below 1 | 0.41 | 0.39 | 0.42 | 0.40 | 0.42 |
+| Class-AB gates within 5 mV after EN rises | ns | at most 300 | 122 | 144 | 151 | 96.8 | 103 |
+| Cascode gates within 5 mV after EN rises | ns | at most 300 | 119 | 143 | 147 | 96.4 | 99.5 |
+| Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.095 |  |
+| Quiescent power, worst of 20 mismatch samples (tt only) | mW | at most 80 | 75.8 |  |  |  |  |
+| Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 123 | 114 | 121 | 127 | 121 |
+| Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | **-0.58** | **-0.41** | **-0.55** | **-0.55** | **-0.73** |
+| Peak device voltage over rating (stretch) |  | at most 1 | **1.41** | **1.51** | **1.54** | **1.32** | **1.31** |
+| Model PAE error, both states | points | at most 2 | not built | | | | |
+| IMD3 from the model (stretch) | dBc | at least 25 | not built | | | | |
+
+The drive bench's two method checks (`make drive-checks`, schematic, tt) are
+recorded in `doc/design_notes.rst`: a sweep level against the same level held
+for 200 ns, and the trapezoid drive against a sine.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | input | differential 2.4 GHz drive, 100 ohm terminated on chip, AC coupled |
+| OUT | output | transformer secondary, single-ended into 50 ohm |
+| EN | input | enable, 0 to VDDPA; low cuts every branch and pulls the gate lines to GND |
+| MODE | input | load state, 0 to VDDPA; low is FF, high is BO |
+| IREF | input | 50 uA reference current, sunk to GND whether EN is high or low |
+| VDDPA | supply | 1.62 to 1.98 V, transformer centre tap, bias and control |
+| VDD | supply | 1.08 to 1.32 V, driver |
+| GND | ground | |
+
+## Load states
+
+| State | MODE | bank_primary | bank_secondary | Drain load at 2.4 GHz (AC, tt) | Driver, class-AB current |
+|---|---|---|---|---|---|
+| FF | 0 | off | on | 31.7 ohm | 15 mA a side, about 11 mA a side |
+| BO | VDDPA | on | off | 50.8 ohm | 0.8 and 0.75 of FF |
+
+## Use
+
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the sign-off
+command installed on the machine. Only the last line `SIGNOFF PASS` of
+`signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`.
+
+Set up and run the main job (build, tests and the whole sign-off run):
+
+    bash .ci/run
+
+Run the measurement tests alone:
+
+    python3 -m pytest -q tests
+
+`make tables` writes the gm/ID tables to `build/gmid/`, and `make drive-checks`
+repeats the drive bench's method checks. One bench at one corner runs with
+`signoff sim signoff/stepload_pa.toml drive --corner tt`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | one block a file: driver, power_stage, bank_primary, bank_secondary, pa_core, bias, ctrl, xfmr, wire_loads, stepload_pa |
+| benches/ | ngspice decks (wake, sleep, quiescent, stress) and command benches (drive, stability) |
+| scripts/ | gm/ID sweep, drive method checks, and the measurement package `pameas` |
+| tests/ | measurement tests, with own inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+
+## References
+
+The technique follows two documents, both in Korean, cited here in translation:
+"Variable Matching Circuit Design for Dynamic Load Modulation of a CMOS Power
+Amplifier" (sections 2-1 to 2-4 for the switched-capacitor transformer load) and
+"Dual Mode Power Amplifier for WiBro and Wireless LAN Using Drain Bias
+Switching" (section II-1 for the PAE definition).
