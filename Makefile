@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all tables test signoff drive-checks clean
+.PHONY: all tables test signoff drive-checks plots clean
 
 all: tables
 
@@ -18,6 +18,10 @@ signoff:
 # method checks of the drive bench at tt, outside CI; results go to doc/design_notes.rst
 drive-checks:
 	$(PYTHON) scripts/drive_checks.py --corner tt --dir build/checks/tt
+
+# plots for the README from the last whole sign-off run; needs matplotlib
+plots:
+	$(PYTHON) scripts/plot_curves.py --corner tt --out doc
 
 clean:
 	rm -rf build

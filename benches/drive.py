@@ -77,18 +77,11 @@ vsn source_n 0 pwl(
 
 
 def deck(context, state, source, stop):
-    mode = context.params["vdd"] if state == "bo" else 0.0
     probes = " ".join(PROBES.values())
     return f"""drive {state}
 {context.includes()}
 .option method=gear reltol=1e-4 rshunt=1e12
-vvddpa vddpa 0 {context.params['vdd']}
-vvdd vdd 0 {context.params['vdd_core']}
-iref 0 iref 50u
-ven en_source 0 {context.params['vdd']}
-ren en_source en 100
-vmode mode_source 0 {mode}
-rmode mode_source mode 100
+{context.supplies(state)}
 {source}
 rsp source_p sense_p {SOURCE_OHM}
 rsn source_n sense_n {SOURCE_OHM}

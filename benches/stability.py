@@ -22,18 +22,6 @@ KICK_LENGTH = 1e-9
 DECAY = 20e-9
 
 
-def sources(context, state):
-    mode = context.params["vdd"] if state == "bo" else 0.0
-    return f"""vvddpa vddpa 0 {context.params['vdd']}
-vvdd vdd 0 {context.params['vdd_core']}
-iref 0 iref 50u
-ven en_source 0 {context.params['vdd']}
-ren en_source en 100
-vmode mode_source 0 {mode}
-rmode mode_source mode 100
-"""
-
-
 def two_port_deck(context, state, schematic):
     runs = []
     for driven in PORTS:
@@ -42,7 +30,7 @@ def two_port_deck(context, state, schematic):
     body = "\n".join(runs)
     return f"""stability {state}
 {context.includes(schematic)}
-{sources(context, state)}
+{context.supplies(state)}
 .option rshunt=1e12
 vp inp 0 dc 0 ac 0
 vn inn 0 dc 0 ac 0
@@ -93,7 +81,7 @@ def kick_deck(context, state):
     return f"""common-mode kick {state}
 {context.includes()}
 {includes}
-{sources(context, state)}
+{context.supplies(state)}
 .option method=gear reltol=1e-4 rshunt=1e12
 rsp INP 0 50
 rsn INN 0 50

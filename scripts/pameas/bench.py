@@ -31,6 +31,18 @@ class Context:
     def run(self, name, deck):
         return spice.run(deck, self.folder / name)
 
+    def supplies(self, state):
+        """Supplies, reference current and control pins of one load state, behind real source resistance."""
+        mode = self.params["vdd"] if state == "bo" else 0.0
+        return f"""vvddpa vddpa 0 {self.params['vdd']}
+vvdd vdd 0 {self.params['vdd_core']}
+iref 0 iref 50u
+ven en_source 0 {self.params['vdd']}
+ren en_source en 100
+vmode mode_source 0 {mode}
+rmode mode_source mode 100
+"""
+
 
 def context(description, argv=None):
     """Under signoff the SIGNOFF_ variables decide; alone, --corner and --dir do."""

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Plots of the drive sweep and the wake-up at one corner, from a whole sign-off run."""
+
+import argparse
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from pameas import rawfile  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def table(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path} is empty")
+    return {key: [float(row[key]) for row in rows] for key in rows[0]}
+
+
+def finish(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+
+
+def drive(run, corner, out):
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for state, style in (("ff", "-"), ("bo", "--")):
+        data = table(run / "drive" / corner / f"{state}.csv")
+        label = state.upper()
+        power.plot(data["pin_dbm"], data["pout_dbm"], style, label=f"Pout {label}")
+        power.plot(data["pin_dbm"], data["gain_db"], style, label=f"gain {label}")
+        efficiency.plot(data["pout_dbm"], data["pae_pct"], style, label=label)
+    finish(power, "Pin (dBm)", "dBm, dB")
+    finish(efficiency, "Pout (dBm)", "PAE (%)")
+    figure.suptitle(f"drive sweep, {corner}, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def wake(run, corner, out):
+    plot = rawfile.read_one(run / "wake" / corner / "wake.raw", "transient")
+    time = plot["time"]
+    start, stop = 2.99e-6, 3.4e-6
+    inside = (time >= start) & (time <= stop)
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for node, label in (("gp", "class-AB gate"), ("cgp", "cascode gate")):
+        for copy, style in (("xff", "-"), ("xbo", "--")):
+            values = plot[f"v({copy}.xcore.xstage.{node})"][inside]
+            axis.plot((time[inside] - 3e-6) * 1e9, values, style, label=f"{label}, {copy[1:].upper()}")
+    finish(axis, "time from EN rising (ns)", "V")
+    axis.set_title(f"wake-up after EN low for 3 us, {corner}, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "stepload_pa" / "spec"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    run = pathlib.Path(args.run)
+    out = pathlib.Path(args.out)
+    try:
+        drive(run, args.corner, out / f"drive_{args.corner}.png")
+        wake(run, args.corner, out / f"wake_{args.corner}.png")
+    except (OSError, ValueError, KeyError, rawfile.RawFileError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

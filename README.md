@@ -46,6 +46,13 @@ the model is not built yet. Bold figures miss their limit and stand in
 | Model PAE error, both states | points | at most 2 | not built | | | | |
 | IMD3 from the model (stretch) | dBc | at least 25 | not built | | | | |
 
+![Drive sweep at tt](doc/drive_tt.png)
+
+![Wake-up at tt](doc/wake_tt.png)
+
+Both plots are drawn by `scripts/plot_curves.py` (`make plots`) from the same
+sign-off run, at tt, from the schematic.
+
 The drive bench's two method checks (`make drive-checks`, schematic, tt) are
 recorded in `doc/design_notes.rst`: a sweep level against the same level held
 for 200 ns, and the trapezoid drive against a sine.
