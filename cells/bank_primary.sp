@@ -1,7 +1,7 @@
 .subckt bank_primary DP DN MODE_I MODE_B GND
 
 * series capacitors
-* 3.1 pf a side with the switch on sets the back-off load near 49 ohm
+* 2.9 pf a side with the switch on sets the back-off load near 51 ohm
 XCp DP SP cap_cmim w=44u l=44u
 XCn DN SN cap_cmim w=44u l=44u
 

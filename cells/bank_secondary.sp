@@ -1,6 +1,6 @@
 .subckt bank_secondary OUT MODE_I MODE_B GND
 
-* 2.1 pf in series with the ground-side capacitor, plus the fixed part, gives about 2.5 pf on out in full power
+* 2.4 pf in series with the ground-side capacitor, plus the fixed part, gives about 2.7 pf on out in full power
 XCout OUT SA cap_cmim w=40u l=40u
 
 * fixed part, on in both states
@@ -12,7 +12,7 @@ XCfix OUT GND cap_cmim w=20u l=20u
 XMsw SA GATE SB GND sg13_hv_nmos w=2000u l=0.45u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u
 
 * ground-side capacitor
-* 17 pf is eight times the output side and holds the switch near its bias, so no junction conducts
+* 20 pf is over eight times the output side and holds the switch near its bias, so no junction conducts
 XCgnd SB GND cap_cmim w=116u l=116u
 
 * bias feeds

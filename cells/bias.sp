@@ -80,7 +80,7 @@ XPwake wake wake_n VDDPA VDDPA sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p 
 XNwake_b wake_b wake GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPwake_b wake_b wake VDDPA VDDPA sg13_hv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* hold lags wake by two stages, so each line is let go before its boost
+* hold lags wake by two stages, so the cascode line is let go before its boost
 * branch collapses
 XNhold hold wake_b GND GND sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPhold hold wake_b VDDPA VDDPA sg13_hv_pmos w=12u l=0.45u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u

@@ -8,8 +8,8 @@ schematic runs with estimated wire loads, at tt unless stated.
 Cascode gate resistance of the sg13_hv model
 --------------------------------------------
 
-A single 2 mm, 400-finger sg13_hv cascode left the stage near 12 dBm of output
-at tt. The kit's non-RF sg13_hv model puts a fixed 35 ohm in series with the
+In a power-stage block run at tt, a single 2 mm, 400-finger sg13_hv cascode
+left the stage near 12 dBm of output. The kit's non-RF sg13_hv model puts a fixed 35 ohm in series with the
 gate of every instance (``rgo``), whatever the finger count, and against about
 3.7 pF of gate this forms a pole near 1.2 GHz. M3 and M4 are therefore twenty
 100 um instances a side (``m=20``), which leaves about 2 ohm. The layout must
@@ -148,6 +148,28 @@ The bias first set VG_CAS 0.2 V below VDDPA. The power stage gives its highest
 P1dB with the cascode gate at VDDPA (block run at ss_hot: 14.7 dBm at
 VDDPA - 0.1 V, 16.0 dBm at VDDPA), so the drop was cut to about 70 mV with a
 1.2 kohm resistor and a wider enable switch.
+
+Operating point of the bias loop
+--------------------------------
+
+The first whole sign-off run lost the wake bench at ff_cold and 2 of the 20
+quiescent mismatch samples: ngspice's operating point failed in gmin and source
+stepping, with the class-AB replica loop's error node (ab_error) at NaN. The
+loop's high-impedance nodes have no DC path of their own while the loop is
+settling. Every bench now sets ``rshunt=1e12`` (1 pA/V to ground at each node,
+far below the 2 uA sleep limit), and the quiescent bench starts with EN low and
+raises it at 20 ns, so its operating point is taken with every branch off. The
+drive and stress benches still start with EN high, which is listed in
+``signoff/pending``.
+
+Span of the drive sweep
+-----------------------
+
+After the class-AB settling fix, FF P1dB at ff_hot rose to 18.3 dBm and the
+sweep reached only 2.76 dB past it, under its own 3 dB row. The sweep now runs
+from -11 to 13 dBm of available drive in 25 levels, which leaves at least
+13.5 dB below and 4.77 dB past P1dB at every corner. The stress bench drives at
+the sweep's top level, 13 dBm.
 
 Distance from the plan's budget
 -------------------------------
