@@ -14,19 +14,8 @@ from pameas import rawfile, settle  # noqa: E402
 RAMP_END = 1e-6
 FINAL = 4e-6
 TOLERANCE = 5e-3
-GATES = {
-    "ab": ["gp", "gn"],
-    "cascode": ["cgp", "cgn"],
-}
-COPIES = ["xff", "xbo"]
-
-
-def gate(plot, copy, node):
-    """A net inside pa_core, by the schematic's name or the extracted netlist's."""
-    for name in (f"v({copy}.xcore.xstage.{node})", f"v({copy}.xcore.xstage_{node})"):
-        if name in plot:
-            return plot[name]
-    raise KeyError(f"no vector for {copy}.xcore.xstage.{node} in either spelling")
+GATES = settle.GATES
+COPIES = settle.COPIES
 
 
 def main():
@@ -44,8 +33,8 @@ def main():
             times, errors = [], []
             for copy in COPIES:
                 for node in nodes:
-                    values = gate(plot, copy, node)
-                    reference = gate(plot, f"{copy}_ref", node)
+                    values = settle.core_gate(plot, copy, node)
+                    reference = settle.core_gate(plot, f"{copy}_ref", node)
                     times.append(settle.settling_time(time, values, RAMP_END, TOLERANCE, final_at=FINAL))
                     errors.append(abs(np.interp(FINAL, time, values) - np.interp(FINAL, time, reference)))
             figures[f"powerup_settle_{group}_ns"] = max(times) * 1e9

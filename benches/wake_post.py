@@ -14,19 +14,8 @@ from pameas import rawfile, settle  # noqa: E402
 RISES = [3.0e-6, 6.302e-6, 9.404e-6, 12.426e-6]
 HOLD = 3e-6
 TOLERANCE = 5e-3
-GATES = {
-    "ab": ["gp", "gn"],
-    "cascode": ["cgp", "cgn"],
-}
-COPIES = ["xff", "xbo"]
-
-
-def gate(plot, copy, node):
-    """A net inside pa_core, by the schematic's name or the extracted netlist's."""
-    for name in (f"v({copy}.xcore.xstage.{node})", f"v({copy}.xcore.xstage_{node})"):
-        if name in plot:
-            return plot[name]
-    raise KeyError(f"no vector for {copy}.xcore.xstage.{node} in either spelling")
+GATES = settle.GATES
+COPIES = settle.COPIES
 
 
 def main():
@@ -45,7 +34,7 @@ def main():
             times = []
             for copy in COPIES:
                 for node in nodes:
-                    values = gate(plot, copy, node)
+                    values = settle.core_gate(plot, copy, node)
                     for rise in RISES:
                         times.append(settle.settling_time(time, values, rise, TOLERANCE, final_at=rise + HOLD))
             worst[group] = max(times)

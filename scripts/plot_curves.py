@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from pameas import rawfile  # noqa: E402
+from pameas import rawfile, settle  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -56,11 +56,7 @@ def wake(run, corner, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for node, label in (("gp", "class-AB gate"), ("cgp", "cascode gate")):
         for copy, style in (("xff", "-"), ("xbo", "--")):
-            names = [f"v({copy}.xcore.xstage.{node})", f"v({copy}.xcore.xstage_{node})"]
-            found = [name for name in names if name in plot]
-            if not found:
-                raise KeyError(f"no vector for {copy}.xcore.xstage.{node} in either spelling")
-            values = plot[found[0]][inside]
+            values = settle.core_gate(plot, copy, node)[inside]
             axis.plot((time[inside] - 3e-6) * 1e9, values, style, label=f"{label}, {copy[1:].upper()}")
     finish(axis, "time from EN rising (ns)", "V")
     axis.set_title(f"wake-up after EN low for 3 us, {corner}, extracted core", fontsize=9)

@@ -7,6 +7,22 @@ class SettleError(ValueError):
     pass
 
 
+# the gate lines that the wake and power-up decks watch, in each load state's copy of the top level
+GATES = {
+    "ab": ["gp", "gn"],
+    "cascode": ["cgp", "cgn"],
+}
+COPIES = ["xff", "xbo"]
+
+
+def core_gate(plot, copy, node):
+    """A net of the power stage inside pa_core, by the schematic's name or the extracted netlist's."""
+    for name in (f"v({copy}.xcore.xstage.{node})", f"v({copy}.xcore.xstage_{node})"):
+        if name in plot:
+            return plot[name]
+    raise KeyError(f"no vector for {copy}.xcore.xstage.{node} in either spelling")
+
+
 def settling_time(time, values, edge, tolerance, final=None, final_at=None):
     """Time from edge until values stay within tolerance of final.
 
