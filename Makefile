@@ -37,10 +37,19 @@ signoff: layout
 drive-checks:
 	$(PYTHON) scripts/drive_checks.py --corner tt --dir build/checks/tt
 
-# power split at the full-power P1dB, tt and ss_hot, outside CI; results go to doc/design_notes.rst
-efficiency:
-	$(PYTHON) scripts/efficiency.py --corner tt --dir build/efficiency/tt
-	$(PYTHON) scripts/efficiency.py --corner ss_hot --dir build/efficiency/ss_hot
+# power split at the full-power P1dB, tt and ss_hot, on the schematic and on the extracted core, outside CI;
+# results go to doc/design_notes.rst; the four runs go side by side on four cores
+EFFICIENCY = $(PYTHON) scripts/efficiency.py
+CORE = build/layout/pa_core_merged.spice
+efficiency: $(CORE)
+	mkdir -p build/efficiency
+	$(EFFICIENCY) --corner tt --dir build/efficiency/schematic/tt > build/efficiency/schematic-tt.txt & a=$$!; \
+	$(EFFICIENCY) --corner ss_hot --dir build/efficiency/schematic/ss_hot > build/efficiency/schematic-ss_hot.txt & b=$$!; \
+	$(EFFICIENCY) --corner tt --core $(CORE) --dir build/efficiency/extracted/tt > build/efficiency/extracted-tt.txt & c=$$!; \
+	$(EFFICIENCY) --corner ss_hot --core $(CORE) --dir build/efficiency/extracted/ss_hot > build/efficiency/extracted-ss_hot.txt & d=$$!; \
+	fail=0; for pid in $$a $$b $$c $$d; do wait $$pid || fail=1; done; \
+	for run in schematic-tt schematic-ss_hot extracted-tt extracted-ss_hot; do echo "== $$run"; cat build/efficiency/$$run.txt; done; \
+	exit $$fail
 
 # every bench at the crossings of the specification's ranges, outside CI; results in build/crossings/results.csv
 crossings:

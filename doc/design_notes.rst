@@ -326,78 +326,156 @@ Efficiency at the full-power P1dB
 the transformer's centre tap and each drain, and reads every figure at FF P1dB.
 The stage's DC is the centre-tap current times VDDPA, the bias is the rest of
 both supplies and the reference pin, the drain power is the RF power delivered
-at pa_core's DP and DN, and the network loss is that less Pout. Schematic with
-estimated wire loads; the first circuit is the committed cells of revision
-b82967c and the present design those of revision 7dfbaf5.
+at pa_core's DP and DN, and the network loss is that less Pout. The first
+circuit is the committed cells of revision b82967c and 7dfbaf5 the redesign
+before the drawn core, both on the schematic with estimated wire loads. The
+last two columns are the cells of revision 31e75ef (the transformer at 0.7 of
+its first inductance and XCout at 4 pF, retuned for the drawn core) run by
+``make efficiency`` on the schematic and with the extracted pa_core (merged
+fingers) in its place; their extracted figures agree with the whole sign-off
+run of 31e75ef.
 
 .. list-table::
    :header-rows: 1
 
-   * - mW at FF P1dB
-     - tt, first circuit
-     - tt, present
-     - ss_hot, first circuit
-     - ss_hot, present
+   * - mW at FF P1dB, tt
+     - first circuit, schematic
+     - 7dfbaf5, schematic
+     - 31e75ef, schematic
+     - 31e75ef, extracted
    * - FF P1dB (dBm)
      - 17.06
      - 18.93
-     - 11.53
-     - 15.60
+     - 19.06
+     - 16.98
    * - Pdc, driver
      - 46.1
      - 56.3
-     - 33.0
-     - 40.6
+     - 56.9
+     - 61.9
    * - Pdc, stage
      - 171.9
      - 228.2
-     - 95.0
-     - 148.7
+     - 234.8
+     - 202.6
    * - Pdc, bias
      - 1.3
      - 1.5
-     - 1.1
-     - 1.2
+     - 1.5
+     - 1.4
    * - Power at the drains
      - 74.6
      - 112.4
-     - 22.8
-     - 57.4
+     - 121.5
+     - 78.1
    * - Network loss
      - 23.8
      - 34.3
-     - 8.6
-     - 21.1
+     - 41.0
+     - 28.2
    * - Pout
      - 50.8
      - 78.1
-     - 14.2
-     - 36.3
+     - 80.6
+     - 49.9
    * - Pin
      - 4.1
      - 7.4
-     - 1.9
-     - 5.5
+     - 8.3
+     - 12.4
    * - PAE (%)
      - 21.3
      - 24.7
-     - 9.6
-     - 16.2
+     - 24.6
+     - 14.1
    * - Stage drain efficiency (%)
      - 43.4
      - 49.3
-     - 24.0
+     - 51.8
      - 38.6
    * - Network efficiency (%)
      - 68.1
      - 69.5
+     - 66.3
+     - 63.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - mW at FF P1dB, ss_hot
+     - first circuit, schematic
+     - 7dfbaf5, schematic
+     - 31e75ef, schematic
+     - 31e75ef, extracted
+   * - FF P1dB (dBm)
+     - 11.53
+     - 15.60
+     - 15.43
+     - 12.40
+   * - Pdc, driver
+     - 33.0
+     - 40.6
+     - 41.1
+     - 44.4
+   * - Pdc, stage
+     - 95.0
+     - 148.7
+     - 153.4
+     - 126.4
+   * - Pdc, bias
+     - 1.1
+     - 1.2
+     - 1.2
+     - 1.2
+   * - Power at the drains
+     - 22.8
+     - 57.4
+     - 58.7
+     - 30.7
+   * - Network loss
+     - 8.6
+     - 21.1
+     - 23.8
+     - 13.3
+   * - Pout
+     - 14.2
+     - 36.3
+     - 34.9
+     - 17.4
+   * - Pin
+     - 1.9
+     - 5.5
+     - 6.1
+     - 8.0
+   * - PAE (%)
+     - 9.6
+     - 16.2
+     - 14.7
+     - 5.5
+   * - Stage drain efficiency (%)
+     - 24.0
+     - 38.6
+     - 38.3
+     - 24.3
+   * - Network efficiency (%)
      - 62.5
      - 63.3
+     - 59.5
+     - 56.7
 
-At ss_hot the stage's drain efficiency rose from 24% to 39%, but the network
-passes only 63% at the 31 ohm FF load, and the chain's gain at P1dB is 8.2 dB,
-so the input power takes 15% of the output. PAE at P1dB stays near 16%
-against the specification's 22%.
+At ss_hot the redesign raised the stage's drain efficiency from 24% to 39%, but
+the network passes only 60 to 63% at the 30 ohm FF load, and the chain's gain
+at P1dB is 8 dB, so the input power takes 15 to 18% of the output. PAE at
+P1dB stays near 15 to 16% on the schematic against the specification's 22%.
+
+On the extracted core the network loses little more (64 against 66% at tt), but
+the stage's drain efficiency falls from 52 to 39% at tt and from 38 to 24% at
+ss_hot, and the input power rises by 4.1 and 1.9 mW. The drains no longer swing
+to their voltage limit at P1dB: the gate nets' wiring capacitance (see Drawn
+core against the schematic) takes the driver's swing, so the stage compresses
+on its input side and draws class-AB current without the drain swing that would
+turn it into output power. This is where PAE at P1dB and FF P1dB at ss_hot are
+lost on the drawn core.
 
 Span of the drive sweep
 -----------------------
@@ -1037,3 +1115,39 @@ P1dB at four corners, and FF over BO at the top of the sweep at four corners
 benches sharing eight cores; alone it took 17 minutes and gave 20.06 dBm,
 22.6% and 3.78 points. The call's time-out is now an hour and the bench's
 90 minutes.
+
+Attempts at the rows that miss on the drawn core
+------------------------------------------------
+
+Three rows miss on the extracted core: FF P1dB at ss_hot, PAE at FF P1dB (tt,
+ss_hot, ss_cold, ff_hot) and FF over BO at the top of the sweep (tt, ss_hot,
+ss_cold, ff_hot). Three attempts on the drawn core were run and recorded above
+(drive bench, extracted netlist with merged fingers):
+
+1. The core as first drawn, with the network set on the schematic (transformer
+   1.7 nH a winding, XCout 2.9 pF; whole sign-off run of revision 009c5e0): tt
+   16.36 dBm, 12.5%, FF over BO -0.53 dB.
+2. The network retuned for the drawn drains' capacitance, 0.75 of the
+   inductance and XCout 3.8 pF (drive bench at tt): 16.78 dBm, 13.6%, -0.87 dB.
+3. 0.7 of the inductance and XCout 4.0 pF, kept (whole sign-off run of
+   revision 31e75ef): tt 16.98 dBm, 14.1%, -0.62 dB; ss_hot 12.40 dBm, 5.5%,
+   -2.61 dB.
+
+Before the core was drawn, the full-power load was swept on the schematic (XCout
+2.2 to 3.0 pF, four whole drive runs), the transformer's inductance was scaled
+(0.7, 0.85 and 1.0) and the class-AB step was set three ways. The best PAE at
+P1dB at ss_hot there was 22.0%, at a 38 ohm FF load that left the main figure at
+0.89 point at tt, and the network passed only 60 to 63% of the drain power at
+ss_hot (Efficiency at the full-power P1dB).
+
+Why they miss: the retunes restore the load that the drains see, but not the
+gate drive. The efficiency split shows the loss in the stage's drain
+efficiency (52 to 39% at tt, 38 to 24% at ss_hot), not in the network, and the
+AC runs on edited copies of the extracted netlist place 1.8 dB of the 4.1 dB
+gain loss on M1's gate nets and 0.8 dB on the cascode source nodes. The next
+change is in the layout (``core_gate_routing`` in ``signoff/pending``): route
+M1's two gate nets apart and off the VSS straps, keep the drain tracks off the
+cascode source tracks, then set the load states again on the new extraction.
+On the schematic, PAE at P1dB at ss_hot stays under 22% for every load that
+keeps the main figure, so that row also needs the network's loss at ss_hot
+lowered (its 60% at the 30 ohm load) or less driver power at P1dB.

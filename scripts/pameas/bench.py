@@ -12,18 +12,23 @@ TOP_FILES = ["cells/stepload_pa.sp"]
 
 
 class Context:
-    def __init__(self, corner, folder, header, netlist, params):
+    def __init__(self, corner, folder, header, netlist, params, core=None):
         self.corner = corner
         self.folder = pathlib.Path(folder)
         self.header = header
         self.netlist = netlist
         self.params = params
+        self.core = core
 
     def includes(self, schematic=False):
         """Model, cell and top-level lines for a deck of this bench."""
         lines = [f".include {self.header}"] if self.header else [spice.header(self.corner)]
         if schematic or not self.netlist:
-            lines += [f".include {spice.ROOT / 'cells' / (name + '.sp')}" for name in LEAF_CELLS]
+            for name in LEAF_CELLS:
+                path = spice.ROOT / "cells" / (name + ".sp")
+                if name == "pa_core" and self.core and not schematic:
+                    path = self.core
+                lines.append(f".include {path}")
         else:
             lines.append(f".include {self.netlist}")
         lines += [f".include {spice.ROOT / name}" for name in TOP_FILES]
@@ -50,6 +55,7 @@ def context(description, argv=None):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--core", help="outside signoff: a netlist of pa_core (the extracted one) in place of cells/pa_core.sp")
     args = parser.parse_args(argv)
     if "SIGNOFF_DIR" in os.environ:
         return Context(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"],
@@ -58,9 +64,14 @@ def context(description, argv=None):
                         "vdd_core": float(os.environ["SIGNOFF_VDD_CORE"])})
     if not args.dir:
         parser.error("--dir is needed outside signoff")
+    core = None
+    if args.core:
+        core = pathlib.Path(args.core).resolve()
+        if not core.is_file():
+            parser.error(f"no netlist {args.core}")
     entry = spice.corner(args.corner)
     return Context(args.corner, args.dir, None, None,
-                   {"vdd": entry["vdd"], "vdd_core": entry["params"]["vdd_core"]})
+                   {"vdd": entry["vdd"], "vdd_core": entry["params"]["vdd_core"]}, core)
 
 
 def flat_top():

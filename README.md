@@ -170,7 +170,9 @@ Run the measurement tests alone:
 (`make layout`) and extracts it with its fingers merged (`make extract`). Three
 longer jobs run outside CI and their results are kept in
 `doc/design_notes.rst`: `make drive-checks` repeats the drive bench's method
-checks, `make efficiency` splits the supply power at the full-power P1dB, and
+checks, `make efficiency` splits the supply power at the full-power P1dB at tt and
+ss_hot on the schematic and on the extracted core (four runs side by side,
+about 45 minutes), and
 `make crossings` runs every bench at the crossings of the specification's
 ranges. One bench at one corner runs with
 `signoff sim signoff/stepload_pa.toml drive --corner tt`.
