@@ -568,8 +568,9 @@ Drawn core of the redesign
 
 The 2 mm M1, the eighty 50 um cascode units a side, the forty and thirty bank
 switch copies and about 35 pF more of capacitors took the drawn core from
-116,090 to 205,972 um2 (378.0 by 544.9 um), against the first plan's
-120,000 um2. The MIM plates alone cover 75,600 um2 and the cascode rows
+116,090 to 205,972 um2 (378.0 by 544.9 um, revision 43326fd), against the first
+plan's 120,000 um2. The 4 pF XCout of the later retune widened it to
+213,220 um2 (391.3 by 544.9 um, revision 31e75ef). The MIM plates alone cover 75,600 um2 and the cascode rows
 63,000 um2. Every bank switch copy is drawn as a 20-finger device of its own, in
 columns with a bus between neighbouring columns and at both outer edges. The
 buses of one terminal meet a TopMetal1 band over the lower devices and those of

@@ -126,11 +126,15 @@ TopMetal1 (the two alternate from row to row, so both sides see the same mix)
 into a TopMetal2 trunk at each side, and the source buses run out to a TopMetal1
 and TopMetal2 ground trunk at each edge.
 
+The figures below come from the pa_core sign-off run of revision 31e75ef
+(`signoff run -j 1 signoff/pa_core.toml`) and the path resistances that the
+script wrote for it.
+
 | Figure | Value |
 |---|---|
-| Area | 205,972 um2 (the row allows 120,000, see the pending list) |
-| DRC, kit's KLayout deck | 0 errors, 208 s on one thread |
-| LVS | match, 67 s |
+| Area | 213,220 um2, 391.3 by 544.9 um (the row allows 120,000, see the pending list) |
+| DRC, kit's KLayout deck | 0 errors, 326 s on one thread |
+| LVS | match, 66 s |
 | Drain path, DP and DN | 0.133 and 0.135 ohm |
 | Source path | 0.036 ohm |
 | Ground path | 0.013 ohm |
