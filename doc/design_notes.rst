@@ -703,10 +703,11 @@ back-off output and at 39 ohm about 5% of the full-power output.
 Load states
 -----------
 
-The FF load was chosen for FF's own PAE at P1dB at ss_hot. The drains reach
-0.58 V there at P1dB, and a higher load still gives more output for the gate
-swing that the driver can reach. Quick drive runs at ss_hot
-(15 levels from -4 dBm) with the secondary capacitor stepped gave:
+The FF load was first chosen for FF's own PAE at P1dB at ss_hot, with the
+first cut's gate drive and the widened cascode (schematic, revision 68fbbac).
+The drains reach 0.58 V there at P1dB, and a higher load still gives more
+output for the gate swing that the driver can reach. Quick drive runs at
+ss_hot (15 levels from -4 dBm) with the secondary capacitor stepped gave:
 
 .. list-table::
    :header-rows: 1
@@ -838,11 +839,13 @@ ss_hot, 1.57 at tt and 1.45 at the ff corners (2.9 pF, small-signal AC, stage
 biased). No single XCout meets PAE at P1dB at ss_hot and the PAE gain at the ff
 corners together: the load that gives ff enough ratio leaves ss_hot's FF too
 low for its PAE, and FF's network efficiency falls with its load (0.633 at
-ss_hot against 0.676 at tt for 2.9 pF). XCout is 2.9 pF, which keeps the main
-figure at tt with margin and FF P1dB at ss_hot above 15.5 dBm. Scaling the
-primary inductance (0.7, 0.85 and 1.0 of 1.7 nH, Q and k kept) scales both
-loads together and leaves the ratio and both efficiencies where they were, so
-the transformer's inductance is not a lever either.
+ss_hot against 0.676 at tt for 2.9 pF). XCout was set to 2.9 pF on the
+schematic, which kept the main figure at tt with margin and FF P1dB at ss_hot
+above 15.5 dBm. Scaling the primary inductance (0.7, 0.85 and 1.0 of 1.7 nH,
+Q and k kept) scales both loads together and leaves the ratio and both
+efficiencies where they were, so on the schematic the transformer's inductance
+is not a lever either. The drawn core's drain capacitance later called for
+0.7 of the inductance and a 4 pF XCout (Drawn core against the schematic).
 
 Bank switch junctions
 ---------------------

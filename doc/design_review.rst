@@ -167,8 +167,10 @@ more by hand calculation at the worst corner, before the second circuit.
      - The driver's share was dropped as a target. The stage was made
        voltage-limited (4 mm cascode, VG_CAS 25 mV below VDDPA), which raised
        its drain efficiency at ss_hot from 24% to 39% (schematic). PAE at P1dB
-       at ss_hot stays near 16% and is listed in ``signoff/pending`` with its
-       attempts.
+       at ss_hot is 16.2% on the schematic of revision 7dfbaf5, 14.7% after
+       the retune for the drawn core and 5.5% on the extracted core
+       (``make efficiency``, revision 31e75ef cells), and is listed in
+       ``signoff/pending`` with its attempts.
      - Drive bench, and the efficiency table of the design notes
        (``make efficiency``) at tt and ss_hot.
    * - 11

@@ -58,7 +58,7 @@ The class-AB gates settle within 5 mV by the end of the supply ramp at every
 corner, and both gate lines end within 1 uV of copies enabled on steady
 supplies. The drawn core's wiring capacitance on M1's gate nets costs about
 4 dB of gain against the schematic, which is why PAE at P1dB is far below the
-schematic's 24.7% at tt; the design notes give the analysis and the pending
+schematic's 24.7% at tt (revision 7dfbaf5); the design notes give the analysis and the pending
 list the next layout change. `signoff run -j 1 signoff/pa_core.toml` ends in
 SIGNOFF OPEN: DRC clean, LVS matched, and its area row (213,220 um2 against
 120,000) pending.
@@ -176,12 +176,12 @@ longer jobs run outside CI and their results are kept in
 `doc/design_notes.rst`: `make drive-checks` repeats the drive bench's method
 checks, `make efficiency` splits the supply power at the full-power P1dB at tt and
 ss_hot on the schematic and on the extracted core (four runs side by side,
-about 45 minutes), and
+about 21 minutes on 8 cores), and
 `make crossings` runs every bench at the crossings of the specification's
 ranges. One bench at one corner runs with
 `signoff sim signoff/stepload_pa.toml drive --corner tt`.
 
-The whole sign-off run of stepload_pa takes about 45 minutes on 8 cores,
+The whole sign-off run of stepload_pa takes 45 to 50 minutes on 8 cores,
 mostly in the drive bench on the extracted core (two single-threaded ngspice
 runs a corner, 17 to 30 minutes each under load), and the pa_core run about
 5 minutes.
