@@ -1,13 +1,25 @@
 PYTHON ?= python3
+PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all tables layout extract layout-picture test signoff drive-checks efficiency crossings plots clean
+.PHONY: setup all tables model layout extract layout-picture test signoff drive-checks efficiency load-states crossings plots clean
 
-all: tables layout extract
+all: tables model layout extract
+
+# python packages of the build, the tests and the plots
+setup:
+	$(PIP) numpy pytest gdstk klayout matplotlib
 
 tables: build/gmid/sg13_lv_nmos_l130n.csv
 
 build/gmid/sg13_lv_nmos_l130n.csv: scripts/gmid.py scripts/pameas/spice.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# the behavioural model, for the model bench
+model: build/model/stepload_pa.osdi
+
+build/model/stepload_pa.osdi: model/stepload_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # pa_core's GDS and the path resistances of its drawn buses, both from the sizes in cells/
 layout: build/layout/pa_core.gds
@@ -27,6 +39,7 @@ layout-picture: build/layout/pa_core.gds
 	$(PYTHON) layout/plot_layout.py --gds $< --out doc/layout.png
 
 test:
+	$(PIP) numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -49,6 +62,17 @@ efficiency: $(CORE)
 	$(EFFICIENCY) --corner ss_hot --core $(CORE) --dir build/efficiency/extracted/ss_hot > build/efficiency/extracted-ss_hot.txt & d=$$!; \
 	fail=0; for pid in $$a $$b $$c $$d; do wait $$pid || fail=1; done; \
 	for run in schematic-tt schematic-ss_hot extracted-tt extracted-ss_hot; do echo "== $$run"; cat build/efficiency/$$run.txt; done; \
+	exit $$fail
+
+# both load states with the bias held at FF's currents, so the PAE gain of the loads alone, outside CI;
+# tt and ss_hot on the extracted core side by side; results go to doc/datasheet.rst
+LOAD_STATES = $(PYTHON) scripts/load_states.py
+load-states: $(CORE)
+	mkdir -p build/load_states
+	$(LOAD_STATES) --corner tt --core $(CORE) --dir build/load_states/tt > build/load_states/tt.txt & a=$$!; \
+	$(LOAD_STATES) --corner ss_hot --core $(CORE) --dir build/load_states/ss_hot > build/load_states/ss_hot.txt & b=$$!; \
+	fail=0; for pid in $$a $$b; do wait $$pid || fail=1; done; \
+	for run in tt ss_hot; do echo "== $$run"; cat build/load_states/$$run.txt; done; \
 	exit $$fail
 
 # every bench at the crossings of the specification's ranges, outside CI; results in build/crossings/results.csv

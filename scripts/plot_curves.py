@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the drive sweep and the wake-up at one corner, from a whole sign-off run."""
+"""Plots of the drive sweep, the model's PAE in back-off and the wake-up at one corner, from a whole sign-off run."""
 
 import argparse
 import csv
@@ -48,6 +48,25 @@ def drive(run, corner, out):
     figure.savefig(out, dpi=80)
 
 
+def backoff(run, corner, out):
+    with open(run / "model" / corner / "sweep.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError("the model bench's sweep is empty")
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for state, color in (("ff", "C0"), ("bo", "C1")):
+        for source, style in (("model", "-"), ("transistor", "o")):
+            chosen = [row for row in rows if row["state"] == state and row["source"] == source
+                      and -1 <= float(row["backoff_db"]) <= 12]
+            axis.plot([float(row["backoff_db"]) for row in chosen], [float(row["pae_pct"]) for row in chosen],
+                      style, color=color, markersize=4, label=f"{state.upper()}, {source}")
+    axis.invert_xaxis()
+    finish(axis, "output back-off from full-power P1dB (dB)", "PAE (%)")
+    axis.set_title(f"PAE in back-off, {corner}, model fitted to the extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def wake(run, corner, out):
     plot = rawfile.read_one(run / "wake" / corner / "wake.raw", "transient")
     time = plot["time"]
@@ -74,6 +93,7 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     try:
         drive(run, args.corner, out / f"drive_{args.corner}.png")
+        backoff(run, args.corner, out / f"backoff_{args.corner}.png")
         wake(run, args.corner, out / f"wake_{args.corner}.png")
     except (OSError, ValueError, KeyError, rawfile.RawFileError) as error:
         print(f"plots failed: {error}", file=sys.stderr)

@@ -42,3 +42,28 @@ def test_too_few_samples():
     time = np.linspace(0, 10e-9, 40)
     with pytest.raises(tones.WindowError):
         tones.fit(time, np.sin(2 * np.pi * F * time), F, 5e-9, 2e-9)
+
+
+def test_two_tones_and_third_order_products():
+    f1, f2 = F - 2.5e6, F + 2.5e6
+    time = uneven_time(220e-9, 400000)
+    signal = (0.5 * np.cos(2 * np.pi * f1 * time) + 0.4 * np.cos(2 * np.pi * f2 * time + 1.0)
+              + 0.01 * np.cos(2 * np.pi * (2 * f1 - f2) * time) + 0.003 * np.cos(2 * np.pi * (2 * f2 - f1) * time)
+              + 0.2 * np.cos(2 * np.pi * 2 * F * time))
+    frequencies = [2 * f1 - f2, f1, f2, 2 * f2 - f1]
+    _, phasors = tones.fit_at(time, signal, frequencies, 20e-9, 200e-9)
+    assert np.abs(phasors) == pytest.approx([0.01, 0.5, 0.4, 0.003], abs=2e-4)
+    assert np.angle(phasors[2]) == pytest.approx(1.0, abs=2e-3)
+
+
+def test_tones_too_close_for_the_window():
+    time = np.linspace(0, 100e-9, 100000)
+    with pytest.raises(tones.WindowError):
+        tones.fit_at(time, np.sin(2 * np.pi * F * time), [F, F + 5e6], 10e-9, 50e-9)
+
+
+def test_tones_garbled_time():
+    time = np.linspace(0, 250e-9, 100000)
+    time[500] = time[400]
+    with pytest.raises(tones.WindowError):
+        tones.fit_at(time, np.sin(2 * np.pi * F * time), [F - 2.5e6, F + 2.5e6], 20e-9, 200e-9)
