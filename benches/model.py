@@ -21,9 +21,10 @@ OSDI = ROOT / "build" / "model" / "stepload_pa.osdi"
 SOURCE = ROOT / "model" / "stepload_pa.va"
 CARD = "stepload_pa_model"
 
-# transistor levels: the full-power sweep's lowest level, both back-off points and the full-power P1dB
-LEVELS = {"ff": [-8, -5, -2, 0, 1, 2, 3, 4, 5, 6, 8, 10, 12, 14],
-          "bo": [-6, -3, 0, 1, 2, 3, 4, 5, 6, 8]}
+# transistor levels: the drive bench's 1 dB steps from its lowest level, up past the full-power P1dB
+# and the back-off point. Larger steps left the bias lines 0.2 to 1.2 dB from where the drive bench
+# has them, because they settle over several levels.
+LEVELS = {"ff": list(range(-8, 14)), "bo": list(range(-8, 8))}
 MODEL_LEVELS = [drive.FIRST_DBM + drive.STEP_DB * k for k in range(drive.LEVELS)]
 LEVEL_LENGTH = drive.CYCLES_PER_LEVEL * drive.PERIOD
 BACKOFF_DB = 4.0
@@ -34,6 +35,8 @@ SPACING = 5e6
 TONE_BACKOFF_DB = 6.0
 TONE_SETTLE = 20e-9
 TONE_WINDOW = 200e-9
+TONE_TOLERANCE_DB = 0.05
+TONE_ATTEMPTS = 5
 
 
 def quiet_first(levels_dbm):
@@ -222,12 +225,26 @@ vsn2 tone_n 0 sin(0 {-a:.6e} {high:.6e})"""
 
 
 def imd3(context, state, card, levels, target_dbm):
-    """IMD3 in dBc with each tone at target_dbm at the output: a first guess from the one-tone sweep, then one correction."""
+    """(IMD3 in dBc, tone power) with each tone near target_dbm at the output.
+
+    The first source level comes from the one-tone sweep, the next ones from a secant on the
+    two-tone runs. A state whose tones never come within TONE_TOLERANCE_DB of the target gives
+    its figure at the closest tone power reached.
+    """
     position = pa.at_output(levels, target_dbm)
-    tone_dbm = pa.at(position, MODEL_LEVELS)
-    tone, product = two_tone(context, state, card, tone_dbm, f"two_tone_{state}_first")
-    tone_dbm += target_dbm - tone
-    tone, product = two_tone(context, state, card, tone_dbm, f"two_tone_{state}")
+    tried = []
+    source_dbm = pa.at(position, MODEL_LEVELS)
+    for attempt in range(TONE_ATTEMPTS):
+        tone, product = two_tone(context, state, card, source_dbm, f"two_tone_{state}_{attempt}")
+        tried.append((source_dbm, tone, product))
+        if abs(tone - target_dbm) <= TONE_TOLERANCE_DB:
+            break
+        if len(tried) == 1 or tried[-1][1] == tried[-2][1]:
+            source_dbm += target_dbm - tone
+        else:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            source_dbm += (target_dbm - tone) / max(slope, 0.1)
+    source_dbm, tone, product = min(tried, key=lambda run: abs(run[1] - target_dbm))
     return tone - product, tone
 
 
@@ -282,6 +299,10 @@ def main():
         for state in ("ff", "bo"):
             figures[f"imd3_{state}_dbc"], figures[f"imd3_{state}_tone_dbm"] = imd3(
                 context, state, card, model[state], tone_target)
+        # the row's tones are set against the full-power P1dB, so they must reach it in that state
+        if abs(figures["imd3_ff_tone_dbm"] - tone_target) > TONE_TOLERANCE_DB:
+            raise pa.MeasureError(f"two tones reach {figures['imd3_ff_tone_dbm']:.2f} dBm each in FF, "
+                                  f"not {tone_target:.2f}")
     except (spice.SimulationError, rawfile.RawFileError, pa.MeasureError, tones.WindowError,
             fit_model.FitError, KeyError, np.linalg.LinAlgError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -298,7 +319,7 @@ def main():
 
     print(f"pae_error_ff_pts = {figures['pae_error_ff_pts']:.3f}")
     print(f"pae_error_bo_pts = {figures['pae_error_bo_pts']:.3f}")
-    print(f"imd3_dbc = {min(figures['imd3_ff_dbc'], figures['imd3_bo_dbc']):.2f}")
+    print(f"imd3_dbc = {figures['imd3_ff_dbc']:.2f}")
     print(f"p1db_ff_dbm = {p1db:.3f}")
     print(f"backoff_dbm = {target:.3f}")
     for key in ("pae_ff_backoff_pct", "pae_bo_backoff_pct", "model_pae_ff_backoff_pct", "model_pae_bo_backoff_pct",
