@@ -2,7 +2,6 @@
 """Behavioural model against the transistors at one corner: fit, PAE in back-off steps and two-tone IMD3."""
 
 import csv
-import math
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -54,7 +53,8 @@ def transistor_deck(context, state, levels_dbm):
     injections = []
     for port in ("drain", "out"):
         injections.append(f"alter idrain acmag = {int(port == 'drain')}\nalter iout acmag = {int(port == 'out')}\n"
-                          f"ac lin 1 {drive.FREQUENCY:.6e} {drive.FREQUENCY:.6e}\nwrite ac_{port}.raw v(dp) v(dn) v(OUT)")
+                          f"ac lin 1 {drive.FREQUENCY:.6e} {drive.FREQUENCY:.6e}\n"
+                          f"write ac_{port}.raw v(dp) v(dn) v(OUT)")
     runs = "\n".join(injections)
     return f"""model fit levels {state}
 {context.includes()}
@@ -291,8 +291,14 @@ def main():
 
         model = {state: model_sweep(context, state, card) for state in ("ff", "bo")}
         for state, transistor in (("ff", full), ("bo", backed)):
-            figures[f"pae_{state}_backoff_pct"] = pae_at(transistor, target)
             figures[f"model_pae_{state}_backoff_pct"] = pae_at(model[state], target)
+            # a state whose transistor levels stop short of the back-off point has no error figure,
+            # which fails its row, while the model's own figures are still printed
+            try:
+                figures[f"pae_{state}_backoff_pct"] = pae_at(transistor, target)
+            except pa.MeasureError as error:
+                print(f"no pae_error_{state}_pts: the transistor levels in {state.upper()}: {error}", file=sys.stderr)
+                continue
             figures[f"pae_error_{state}_pts"] = abs(figures[f"model_pae_{state}_backoff_pct"]
                                                     - figures[f"pae_{state}_backoff_pct"])
         tone_target = p1db - TONE_BACKOFF_DB
@@ -317,14 +323,14 @@ def main():
                        "backoff_db": p1db - level.pout_dbm} for level_dbm, level in zip(levels_dbm, levels)]
     write_rows(context.folder / "sweep.csv", sweep, list(sweep[0]))
 
-    print(f"pae_error_ff_pts = {figures['pae_error_ff_pts']:.3f}")
-    print(f"pae_error_bo_pts = {figures['pae_error_bo_pts']:.3f}")
-    print(f"imd3_dbc = {figures['imd3_ff_dbc']:.2f}")
-    print(f"p1db_ff_dbm = {p1db:.3f}")
-    print(f"backoff_dbm = {target:.3f}")
-    for key in ("pae_ff_backoff_pct", "pae_bo_backoff_pct", "model_pae_ff_backoff_pct", "model_pae_bo_backoff_pct",
+    figures["imd3_dbc"] = figures["imd3_ff_dbc"]
+    figures["p1db_ff_dbm"] = p1db
+    figures["backoff_dbm"] = target
+    for key in ("pae_error_ff_pts", "pae_error_bo_pts", "imd3_dbc", "p1db_ff_dbm", "backoff_dbm",
+                "pae_ff_backoff_pct", "pae_bo_backoff_pct", "model_pae_ff_backoff_pct", "model_pae_bo_backoff_pct",
                 "imd3_ff_dbc", "imd3_bo_dbc", "imd3_ff_tone_dbm", "imd3_bo_tone_dbm"):
-        print(f"{key} = {figures[key]:.3f}")
+        if key in figures:
+            print(f"{key} = {figures[key]:.3f}")
     print(f"model_pae_gain_bo_pts = {figures['model_pae_bo_backoff_pct'] - figures['model_pae_ff_backoff_pct']:.3f}")
 
     # back-off steps below the full-power P1dB, model and, where the levels reach, transistors

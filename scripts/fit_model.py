@@ -135,7 +135,7 @@ def fit_state(rows, load, target_dbm):
 
 
 def fit(levels, loads, backoff_dbm):
-    """Every parameter of both states from levels and loads as read; backoff_dbm is the output power that weights the fit."""
+    """Every parameter of both states from levels and loads as read, weighted at backoff_dbm of output power."""
     parameters = {}
     riref = []
     for state in STATES:

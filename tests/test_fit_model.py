@@ -85,8 +85,8 @@ def test_fit_follows_the_backoff_point_not_the_far_levels():
     levels = level_rows("ff", bend=0.12) + level_rows("bo")
     parameters = fit_model.fit(levels, load_rows(), middle_dbm("ff"))
     assert parameters["gm1_ff"] == pytest.approx(TRUE["ff"]["gm1"], rel=0.02)
-    unweighted = fit_model.solve([AMPLITUDES, 0.75 * AMPLITUDES ** 3],
-                                 [(0.3 * a - 0.675 * a ** 3) * (1.5 if a < 0.12 else 1) for a in AMPLITUDES], np.ones(len(AMPLITUDES)))
+    currents = [(0.3 * a - 0.675 * a ** 3) * (1.5 if a < 0.12 else 1) for a in AMPLITUDES]
+    unweighted = fit_model.solve([AMPLITUDES, 0.75 * AMPLITUDES ** 3], currents, np.ones(len(AMPLITUDES)))
     assert abs(unweighted[0] - 0.3) > 5 * abs(parameters["gm1_ff"] - 0.3)
 
 
