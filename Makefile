@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: setup all tables model layout extract layout-picture test signoff drive-checks efficiency load-states crossings plots clean
+.PHONY: setup all tables model layout extract layout-picture test signoff drive-checks efficiency load-states disable rating-drive crossings plots clean
 
 all: tables model layout extract
 
@@ -74,6 +74,23 @@ load-states: $(CORE)
 	fail=0; for pid in $$a $$b; do wait $$pid || fail=1; done; \
 	for run in tt ss_hot; do echo "== $$run"; cat build/load_states/$$run.txt; done; \
 	exit $$fail
+
+# EN falling to the disabled current, tt and ff_hot on the extracted core, outside CI; results go to doc/datasheet.rst
+disable: $(CORE)
+	mkdir -p build/disable
+	sed 's|^\.include cells/pa_core\.sp$$|.include $(abspath $(CORE))|' benches/disable.sp > build/disable/disable.sp
+	for corner in tt ff_hot; do \
+	    $(PYTHON) scripts/pameas/spice.py build/disable/disable.sp --corner $$corner --dir build/disable/$$corner \
+	        > build/disable/$$corner.txt || exit 1; \
+	    echo "== $$corner"; grep '^disable_' build/disable/$$corner.txt; \
+	done
+
+# largest drive that keeps every device within its rating, every corner on the extracted core, two corners
+# at a time, outside CI; results go to doc/datasheet.rst
+rating-drive: $(CORE)
+	mkdir -p build/rating_drive
+	$(PYTHON) scripts/rating_drive.py --core $(CORE) --dir build/rating_drive > build/rating_drive/summary.txt; \
+	status=$$?; cat build/rating_drive/summary.txt; exit $$status
 
 # every bench at the crossings of the specification's ranges, outside CI; results in build/crossings/results.csv
 crossings:
