@@ -1155,3 +1155,64 @@ cascode source tracks, then set the load states again on the new extraction.
 On the schematic, PAE at P1dB at ss_hot stays under 22% for every load that
 keeps the main figure, so that row also needs the network's loss at ss_hot
 lowered (its 60% at the 30 ohm load) or less driver power at P1dB.
+
+Behavioural model
+-----------------
+
+The model (``model/stepload_pa.va``) replaces the whole amplifier with one
+cubic transconductor a side, driven by half the differential input voltage,
+into the same transformer. ``benches/model.py`` runs the transistors at a few
+drive levels in each state, with two single-frequency AC runs before each
+transient that give the core's own admittance at the drains and at OUT, and
+``scripts/fit_model.py`` fits the coefficients at the corner, weighted at the
+back-off point.
+
+The first model run (schematic, tt) missed the transistors by 9.0 points in FF
+and 14.7 points in BO, with the model's output about 6 dB low at every level.
+The fit had taken the differential drain current as twice one side's current.
+The two sides' currents, i(v) and i(-v), make one loop through the two drains,
+so the port between DP and DN carries i(v) - i(0), and the fitted
+transconductance was half of what the output needed. The fit now divides the
+output carrier by the transimpedance alone, and its test feeds a cubic through
+that same relation.
+
+The same run read the quiescent currents under drive. The bench starts each
+transient with one undriven level, but the trapezoid's first point was joined
+straight to the first driven cycle, so the undriven window held a ramp of
+about 60 mV rms. The source now holds 0 V to the end of that level. After both
+fixes the schematic run at tt gave errors of 0.44 and 0.06 point (revision
+171b9d6).
+
+The bench first ran fewer transistor levels: 3 dB steps up to 0 dBm, 1 dB
+steps to 6 dBm and 2 dB steps to 14 dBm in FF. On the extracted core its FF
+P1dB then read 0.06 to 0.56 dB below the drive bench's (11.84 against
+12.40 dBm at ss_hot), and its PAE gain at ss_hot 2.02 against 2.61 points.
+At 0 dBm, after a 2 dB step, the output was 1.2 dB below the drive bench's
+level at ss_hot, and it was still 0.1 to 0.25 dB off five 1 dB levels later,
+because the class-AB bias settles over several levels after a large step. The
+bench now steps its levels as the drive bench does, 1 dB from -8 dBm, up to
+13 dBm in FF and 7 dBm in BO, and reads the same P1dB and back-off figures as
+the drive bench at every corner. The errors are then 0.00 to 0.24 point in FF
+and 0.01 to 0.10 point in BO over the five corners (revision 7423c65,
+extracted core). The longer ladder costs about 30 CPU-minutes a corner, as
+estimated from the wall times of those runs (twelve runs on eight cores).
+
+A cubic cannot follow class AB over the whole sweep. The gain of both states
+rises by about 2 dB before it compresses, so the model, fitted at the back-off
+point, overestimates the gain at the lowest levels and PAE at the FF P1dB
+(16.3 against 14.1% at tt, extracted). From 2 to 10 dB below P1dB it stays
+within 0.7 point of the transistors at every corner. The datasheet gives the
+model's PAE at each 2 dB back-off step beside the transistors' own levels.
+
+BO current steps against the load states alone
+----------------------------------------------
+
+With the bias block's mode input held at its FF level in both states
+(``make load-states``, extracted core, revision 171b9d6), the PAE gain at the
+back-off point is 4.57 points at tt and 3.16 points at ss_hot, against 4.08
+and 2.61 with the steps (whole sign-off run of revision 3cabf86). At tt the
+steps lower BO's gain at the lowest drive level from 10.8 to 7.9 dB, so BO
+needs more input power at the back-off point, and its PAE there falls from
+14.2 to 13.7%. The steps were chosen on the schematic before the core was
+drawn. They should be set again on the drawn core together with the load
+states, once the gate routing is changed.

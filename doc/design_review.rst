@@ -56,8 +56,10 @@ yet, the case stands in ``signoff/pending``.
      - BO also lowers the driver current (about 0.8) and the class-AB
        current (about 0.6) through MODE in the bias block. The load ratio is
        raised as far as comp_bo allows.
-     - Drive bench (pae_gain_bo and comp_bo at every corner). The variant
-       without the current steps, for the datasheet, is not built yet.
+     - Drive bench (pae_gain_bo and comp_bo at every corner), and
+       ``make load-states``, which holds the bias at FF's currents. On the
+       drawn core the load states alone give 4.57 points at tt and 3.16 at
+       ss_hot, against 4.08 and 2.61 with the steps (datasheet).
    * - 4
      - The bank_secondary switch's junctions are forward-biased in FF.
      - Equal series capacitors leave the switch node at 0.46 of OUT, about
@@ -105,7 +107,8 @@ yet, the case stands in ``signoff/pending``.
      - A coefficient set for each state, an amplitude-dependent VDDPA term,
        a drive-dependent VDD term, switch resistance in each state's network,
        and a fit weighted at each back-off point.
-     - Model bench, not built yet (pending).
+     - Model bench at every corner (``model_pae_ff``, ``model_pae_bo``);
+       its figures are in the datasheet.
    * - 8
      - The sg13_hv rating is stated for L of 0.6 um or more.
      - M3 and the bank switches are at L = 0.45 um, and the off

@@ -26,6 +26,10 @@ def table(path):
     return {key: [float(row[key]) for row in rows] for key in rows[0]}
 
 
+def sign(figure):
+    figure.text(0.995, 0.005, "drawn by scripts/plot_curves.py", fontsize=5, ha="right", va="bottom", alpha=0.6)
+
+
 def finish(axis, xlabel, ylabel):
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
@@ -45,6 +49,7 @@ def drive(run, corner, out):
     finish(efficiency, "Pout (dBm)", "PAE (%)")
     figure.suptitle(f"drive sweep, {corner}, extracted core", fontsize=9)
     figure.tight_layout()
+    sign(figure)
     figure.savefig(out, dpi=80)
 
 
@@ -56,14 +61,18 @@ def backoff(run, corner, out):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for state, color in (("ff", "C0"), ("bo", "C1")):
         for source, style in (("model", "-"), ("transistor", "o")):
-            chosen = [row for row in rows if row["state"] == state and row["source"] == source
-                      and -1 <= float(row["backoff_db"]) <= 12]
+            chosen = [row for row in rows if row["state"] == state and row["source"] == source]
+            # the cubic's output falls again past its peak; only the rising part is a transfer curve
+            rising = [float(b["pout_dbm"]) > float(a["pout_dbm"]) for a, b in zip(chosen, chosen[1:])] + [False]
+            chosen = chosen[:rising.index(False) + 1]
+            chosen = [row for row in chosen if -1 <= float(row["backoff_db"]) <= 12]
             axis.plot([float(row["backoff_db"]) for row in chosen], [float(row["pae_pct"]) for row in chosen],
                       style, color=color, markersize=4, label=f"{state.upper()}, {source}")
     axis.invert_xaxis()
     finish(axis, "output back-off from full-power P1dB (dB)", "PAE (%)")
     axis.set_title(f"PAE in back-off, {corner}, model fitted to the extracted core", fontsize=9)
     figure.tight_layout()
+    sign(figure)
     figure.savefig(out, dpi=80)
 
 
@@ -80,12 +89,14 @@ def wake(run, corner, out):
     finish(axis, "time from EN rising (ns)", "V")
     axis.set_title(f"wake-up after EN low for 3 us, {corner}, extracted core", fontsize=9)
     figure.tight_layout()
+    sign(figure)
     figure.savefig(out, dpi=80)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "stepload_pa" / "spec"))
+    parser.add_argument("--model-run", help="run folder of the model bench, if not that of --run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
@@ -93,7 +104,7 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     try:
         drive(run, args.corner, out / f"drive_{args.corner}.png")
-        backoff(run, args.corner, out / f"backoff_{args.corner}.png")
+        backoff(pathlib.Path(args.model_run or run), args.corner, out / f"backoff_{args.corner}.png")
         wake(run, args.corner, out / f"wake_{args.corner}.png")
     except (OSError, ValueError, KeyError, rawfile.RawFileError) as error:
         print(f"plots failed: {error}", file=sys.stderr)

@@ -21,14 +21,18 @@ driver and class-AB currents through the bias block.
 
 ## Results
 
-Every figure below comes from the whole sign-off run
-`signoff run signoff/stepload_pa.toml` of revision 31e75ef on the drawn and
-extracted core (capacitance only, with the drawn buses' resistance at its
-ports), and the other blocks as schematics. The drive bench at ff_cold timed
-out inside that run under the load of the other corners and was repeated alone
-(`signoff sim signoff/stepload_pa.toml drive --corner ff_cold`, same revision).
-The model is not built yet. Bold figures miss their limit and stand in
-`signoff/pending`.
+The figures below come from the whole sign-off run
+`signoff run signoff/stepload_pa.toml` of revision 3cabf86 in CI, on a clean
+clone, with the drawn core as its extracted netlist (capacitance only, with the
+drawn buses' resistance at its ports) and the other blocks as schematics. The
+cells and layout of the current revision are those of that run. The model
+rows come from the model bench of revision 7423c65 at each corner on the same
+extracted netlist (`python3 benches/model.py --corner CORNER --core
+build/layout/pa_core_merged.spice`). The disable timing and the largest drive
+within the ratings come from `benches/disable.sp` and `scripts/rating_drive.py`
+of revision 8b8f3d4 on the same netlist (run D of the datasheet). Bold figures
+miss their limit and stand in `signoff/pending`. `doc/datasheet.rst` gives
+every figure with its run.
 
 | Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -44,6 +48,7 @@ The model is not built yet. Bold figures miss their limit and stand in
 | Class-AB gates within 5 mV after EN rises | ns | at most 300 | 154 | 185 | 200 | 127 | 128 |
 | Cascode gates within 5 mV after EN rises | ns | at most 300 | 151 | 182 | 195 | 116 | 125 |
 | Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.73 |  |
+| EN falling to supply current of 2 uA or less (datasheet) | ns |  | 397 |  |  | 361 |  |
 | Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 59.7 to 66.5 |  |  |  |  |
 | Replica loop phase margin, worse state (project row) | deg | at least 45 | 73.9 | 73.9 | 84.2 | 64.9 | 73.1 |
 | Replica loop gain margin, worse state (project row) | dB | at least 10 | 17.7 | 18.4 | 15.8 | 19.2 | 16.9 |
@@ -51,8 +56,11 @@ The model is not built yet. Bold figures miss their limit and stand in
 | Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 113 | 107 | 113 | 115 | 115 |
 | Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | -0.115 | -0.077 | -0.087 | -0.147 | -0.178 |
 | Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.36** | **1.44** | **1.48** | **1.39** | **1.35** |
-| Model PAE error, both states | points | at most 2 | not built | | | | |
-| IMD3 from the model (stretch) | dBc | at least 25 | not built | | | | |
+| Largest drive with every device within its rating (datasheet) | dBm |  | 12 | 11 | 11 | 11 | 11 |
+| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.04 | 0.00 | 0.07 | 0.00 | 0.24 |
+| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.05 | 0.04 | 0.07 | 0.01 | 0.10 |
+| PAE gain of BO from the model (project row) | points | at least 2.5 | 4.17 | 2.66 | 4.90 | 2.85 | 4.13 |
+| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | **23.8** | 25.2 | 26.4 | **22.6** | **23.8** |
 
 The class-AB gates settle within 5 mV by the end of the supply ramp at every
 corner, and both gate lines end within 1 uV of copies enabled on steady
@@ -65,11 +73,14 @@ SIGNOFF OPEN: DRC clean, LVS matched, and its area row (213,220 um2 against
 
 ![Drive sweep at tt](doc/drive_tt.png)
 
+![PAE in back-off at tt](doc/backoff_tt.png)
+
 ![Wake-up at tt](doc/wake_tt.png)
 
-Both plots are drawn by `scripts/plot_curves.py` (`make plots`, which needs
-matplotlib) from the whole sign-off run of revision 31e75ef at tt, on the
-extracted core.
+The plots are drawn by `scripts/plot_curves.py` (`make plots`, which needs
+matplotlib): the drive sweep and the wake-up from the whole sign-off run of
+revision 3cabf86 at tt on the extracted core, and PAE in back-off from the
+model bench of revision 7423c65 at tt.
 
 The drive bench's two method checks (`make drive-checks`, schematic, tt) are
 recorded in `doc/design_notes.rst`: a sweep level against the same level held
@@ -156,35 +167,48 @@ signoff simulates that netlist after matching it against the schematic.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3.11 with NumPy, pytest, gdstk and the klayout module, GNU make, and `signoff`, the sign-off
-command installed on the machine. Only the last line `SIGNOFF PASS` of
-`signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`.
+The project needs ngspice 45, OpenVAF, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3.11 with NumPy, pytest, gdstk, the klayout module and matplotlib, GNU
+make, and `signoff`, the sign-off command installed on the machine. Only the
+last line `SIGNOFF PASS` of `signoff run` means signed off; `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
-Set up and run the main job (build, tests and the whole sign-off run):
+Install the Python packages:
+
+    make setup
+
+Run the measurement tests (this installs NumPy and pytest itself, so it works
+before or after `make setup`):
+
+    make test
+
+Build, test and sign off as CI does (this installs make and the Python
+packages first):
 
     bash .ci/run
 
-Run the measurement tests alone:
-
-    python3 -m pytest -q tests
-
-`make all` writes the gm/ID tables to `build/gmid/`, draws pa_core
-(`make layout`) and extracts it with its fingers merged (`make extract`). Three
-longer jobs run outside CI and their results are kept in
-`doc/design_notes.rst`: `make drive-checks` repeats the drive bench's method
-checks, `make efficiency` splits the supply power at the full-power P1dB at tt and
-ss_hot on the schematic and on the extracted core (four runs side by side,
-about 21 minutes on 8 cores), and
-`make crossings` runs every bench at the crossings of the specification's
-ranges. One bench at one corner runs with
+`make all` writes the gm/ID tables to `build/gmid/`, compiles the model
+(`make model`), draws pa_core (`make layout`) and extracts it with its fingers
+merged (`make extract`). One bench at one corner runs with
 `signoff sim signoff/stepload_pa.toml drive --corner tt`.
 
-The whole sign-off run of stepload_pa takes 45 to 50 minutes on 8 cores,
-mostly in the drive bench on the extracted core (two single-threaded ngspice
-runs a corner, 17 to 30 minutes each under load), and the pa_core run about
-5 minutes.
+Longer jobs run outside CI, and their results are kept in the docs:
+
+| Target | Runs | Results in |
+|---|---|---|
+| `make drive-checks` | the drive bench's method checks at tt, schematic | design notes |
+| `make efficiency` | the supply power split at the FF P1dB, tt and ss_hot, schematic and extracted (four runs side by side, about 21 minutes on 8 cores) | design notes |
+| `make load-states` | both load states with the bias held at FF's currents, tt and ss_hot, extracted (about 20 minutes) | datasheet |
+| `make disable` | EN falling to the disabled current, tt and ff_hot, extracted | datasheet |
+| `make rating-drive` | the largest drive that keeps every device within its rating, every corner, extracted | datasheet |
+| `make crossings` | every bench at the crossings of the specification's ranges | design notes |
+| `make plots` | the README's and datasheet's plots from the last whole sign-off run | doc/*.png |
+
+Before the model bench was added, the whole sign-off run of stepload_pa took
+45 to 50 minutes on 8 cores, mostly in the drive bench on the extracted core
+(two single-threaded ngspice runs a corner, 17 to 30 minutes each under load),
+and the pa_core run about 5 minutes. The model bench adds about 30
+CPU-minutes a corner, and its planted fault runs it again at every corner.
 
 ## Layout of the repository
 
@@ -192,11 +216,12 @@ runs a corner, 17 to 30 minutes each under load), and the pa_core run about
 |---|---|
 | cells/ | one block a file: driver, power_stage, bank_primary, bank_secondary, pa_core, bias, ctrl, xfmr, wire_loads, stepload_pa; pa_core_paths.sp is written by the layout script |
 | layout/ | the drawing script of pa_core and the script of its picture (`make layout-picture`) |
-| benches/ | ngspice decks (wake, power-up, sleep, quiescent, stress) and command benches (drive, stability, replica loop gain) |
-| scripts/ | gm/ID sweep, drive method checks, efficiency split, crossings, the finger merge of the extraction, and the measurement package `pameas` |
+| model/ | the Verilog-A model of the whole amplifier |
+| benches/ | ngspice decks (wake, power-up, sleep, quiescent, stress, disable) and command benches (drive, stability, replica loop gain, model) |
+| scripts/ | gm/ID sweep, the model's fit, drive method checks, efficiency split, load-state sweep, rating-limited drive, crossings, plots, the finger merge of the extraction, and the measurement package `pameas` |
 | tests/ | measurement tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes and plots |
 
 ## References
 
