@@ -129,18 +129,18 @@ Load states
      - 0
      - off
      - on
-     - 33.2 ohm (22.6 - j15.5 ohm)
+     - 32.1 ohm
      - 10 mA and 9.6 mA a side
    * - BO
      - VDDPA
      - on
      - off
-     - 52.6 ohm (52.0 - j5.3 ohm)
+     - 53.3 ohm
      - 0.8 and 0.75 of FF
 
-The drain loads are the parallel resistance seen by the drains in a
-small-signal run of the extracted core with the transformer and a 50 ohm load
-at tt, stage biased. The primary bank's switch rests at 0.9 VDDPA in FF and
+The drain load is the parallel resistance of what the transformer, the OUT
+bank and the 50 ohm load present across the drains at 2.4 GHz, from the model
+bench's two AC runs at tt on the extracted core, stage biased (run B). The primary bank's switch rests at 0.9 VDDPA in FF and
 0.1 VDDPA in BO through an rhigh divider between the two mode lines, and that
 level takes about 10 us to follow a change of MODE.
 

@@ -103,13 +103,13 @@ for 200 ns, and the trapezoid drive against a sine.
 
 | State | MODE | bank_primary | bank_secondary | Drain load at 2.4 GHz | Driver, class-AB current |
 |---|---|---|---|---|---|
-| FF | 0 | off | on | 33.2 ohm (22.6 - j15.5 ohm) | 10 mA a side at rest (class AB), 9.6 mA a side |
-| BO | VDDPA | on | off | 52.6 ohm (52.0 - j5.3 ohm) | 0.8 and 0.75 of FF |
+| FF | 0 | off | on | 32.1 ohm | 10 mA a side at rest (class AB), 9.6 mA a side |
+| BO | VDDPA | on | off | 53.3 ohm | 0.8 and 0.75 of FF |
 
-The drain loads are the parallel resistance at 2.4 GHz from a small-signal AC
-run of the extracted pa_core with the transformer (1.19 nH a winding) and a
-50 ohm load at tt, stage biased; the currents come from the bias block's
-replica ratios.
+The drain load is the parallel resistance of what the transformer (1.19 nH a
+winding), the OUT bank and the 50 ohm load present across the drains at
+2.4 GHz, from the model bench's two AC runs at tt on the extracted core
+(revision 7423c65). The currents come from the bias block's replica ratios.
 
 ## Drawn core
 
