@@ -39,7 +39,8 @@ Pins
      - Description
    * - INP, INN
      - input
-     - 2.4 GHz, up to 16 dBm available from 100 ohm
+     - 2.4 GHz from 100 ohm, at most 11 dBm available to stay within the
+       device ratings (see Maximum drive)
      - differential drive, terminated on chip in 100 ohm, AC coupled
    * - OUT
      - output

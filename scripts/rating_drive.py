@@ -73,9 +73,8 @@ def measure(corner, level, core, base, keep):
     return result
 
 
-def search(corner, core, base, keep, lowest):
+def search(corner, core, base, keep, lowest, tried):
     """Coarse steps down from the top level until a pass, then 1 dB steps down from the last fail."""
-    tried = []
 
     def passes(level):
         tried.append(measure(corner, level, core, base, keep))
@@ -83,7 +82,7 @@ def search(corner, core, base, keep, lowest):
 
     level = TOP_LEVEL
     if passes(level):
-        return level, tried
+        return level
     while True:
         failing = level
         level -= COARSE_STEP
@@ -93,16 +92,16 @@ def search(corner, core, base, keep, lowest):
             break
     for between in range(failing - 1, level, -1):
         if passes(between):
-            return between, tried
-    return level, tried
+            return between
+    return level
 
 
 def one(corner, core, base, keep, lowest):
+    tried = []
     try:
-        level, tried = search(corner, core, base, keep, lowest)
-        return corner, level, tried, ""
+        return corner, search(corner, core, base, keep, lowest, tried), tried, ""
     except (spice.SimulationError, SearchError, OSError) as error:
-        return corner, None, [], str(error)
+        return corner, None, tried, str(error)
 
 
 def main(argv=None):
@@ -147,9 +146,15 @@ def main(argv=None):
     if failed:
         print(f"no overall level, because {', '.join(failed)} failed", file=sys.stderr)
         return 1
+    # corners that share the lowest level are ranked by their margin at that level
     lowest = min(level for _, level, _, _ in results)
+    margins = {corner: next(row["peak_to_rating"] for row in tried if row["level_dbm"] == level)
+               for corner, level, tried, _ in results if level == lowest}
+    ranked = sorted(margins, key=margins.get, reverse=True)
     print(f"rating_drive_dbm = {lowest}")
-    print("* worst corner " + ", ".join(corner for corner, level, _, _ in results if level == lowest))
+    print(f"* worst corner {ranked[0]}, peak_to_rating {margins[ranked[0]]:.4f} at {lowest} dBm")
+    for corner in ranked[1:]:
+        print(f"* also at {lowest} dBm: {corner}, peak_to_rating {margins[corner]:.4f}")
     return 0
 
 
