@@ -215,6 +215,20 @@ P1dB, in each state. Figures in bold miss the specification's limit.
      - **12.8**
      - **14.6**
      - 22.6
+   * - BO P1dB (dBm)
+     -
+     - 17.84
+     - 15.47
+     - 17.27
+     - 18.24
+     - 19.42
+   * - PAE at BO P1dB (%)
+     -
+     - 21.1
+     - 15.0
+     - 24.7
+     - 17.5
+     - 24.0
    * - FF gain at -8 dBm (dB)
      -
      - 7.04
@@ -265,7 +279,9 @@ P1dB, in each state. Figures in bold miss the specification's limit.
      - **-0.06**
      - 0.73
 
-The gain of both states rises by about 2 dB with drive before it compresses,
+BO's P1dB and its PAE are read from the BO levels of the same drive runs
+(``bo.csv``) with the drive bench's own P1dB rule. The gain of both states
+rises by about 2 dB with drive before it compresses,
 as class AB does. At every corner but ff_cold BO delivers more output than FF
 at the top drive level, because the gate nets' wiring capacitance leaves FF
 drive-limited on the drawn core (design notes, drawn core against the

@@ -1197,6 +1197,17 @@ and 0.01 to 0.10 point in BO over the five corners (revision 7423c65,
 extracted core). The longer ladder costs about 30 CPU-minutes a corner, as
 estimated from the wall times of those runs (twelve runs on eight cores).
 
+Under the planted swapped-mode-lines fault, the first whole sign-off run with
+the model bench (revision 0cd6b0b) stopped the bench at ss_cold and ff_cold:
+the fit refused the core's drain conductance at the carrier, -53 and -73 uS,
+as a negative loss. With the banks in the wrong states the stabiliser feeds
+enough drain voltage back to the gate to make the drain port slightly active,
+and with no value at two corners the fault check failed. The fit now takes
+the drain conductance as measured, of either sign, and the model's ``gd``
+has no lower bound. Replayed on that run's transistor levels, the two corners
+give a model PAE gain of -6.5 and -3.7 points, and the clean runs' figures are
+unchanged.
+
 A cubic cannot follow class AB over the whole sweep. The gain of both states
 rises by about 2 dB before it compresses, so the model, fitted at the back-off
 point, overestimates the gain at the lowest levels and PAE at the FF P1dB

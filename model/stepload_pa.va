@@ -33,11 +33,11 @@ module stepload_pa(inp, inn, dp, dn, out, mode, iref, vddpa, vdd, gnd);
 
     // load at the carrier: admittance across the drains, series bank and switch on OUT
     parameter real cd_ff = 3p from [0:inf);       // F
-    parameter real gd_ff = 1m from [0:inf);       // S
+    parameter real gd_ff = 1m;                    // S
     parameter real cb_ff = 3p from (0:inf);       // F
     parameter real rb_ff = 1 from (0:inf);        // ohm
     parameter real cd_bo = 3p from [0:inf);       // F
-    parameter real gd_bo = 1m from [0:inf);       // S
+    parameter real gd_bo = 1m;                    // S
     parameter real cb_bo = 0.6p from (0:inf);     // F
     parameter real rb_bo = 1 from (0:inf);        // ohm
 

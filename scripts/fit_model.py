@@ -120,8 +120,9 @@ def fit_state(rows, load, target_dbm):
         raise FitError(f"the OUT bank is not capacitive ({z_bank:.4g} ohm)")
     if y_drain.imag <= 0:
         raise FitError(f"the drains are not capacitive ({y_drain:.4g} S)")
-    if y_drain.real < 0 or z_bank.real < 0:
-        raise FitError(f"negative loss at the drains ({y_drain.real:.4g} S) or in the OUT bank ({z_bank.real:.4g} ohm)")
+    # the drains' conductance is taken as measured: through the stabiliser it can fall slightly below zero
+    if z_bank.real < 0:
+        raise FitError(f"negative loss in the OUT bank ({z_bank.real:.4g} ohm)")
     if quiet["viref_v"] <= 0:
         raise FitError("IREF pin voltage is not positive")
 

@@ -147,3 +147,18 @@ def test_a_state_without_its_quiet_level_fails():
 def test_backoff_point_outside_the_levels_fails():
     with pytest.raises(fit_model.FitError):
         fit_model.fit(level_rows("ff") + level_rows("bo"), load_rows(), 40.0)
+
+
+def test_a_slightly_active_drain_port_is_kept():
+    loads = load_rows()
+    loads[0]["ydrain_re"] = -5e-5
+    parameters = fit_model.fit(level_rows("ff") + level_rows("bo"), loads, middle_dbm("ff"))
+    assert parameters["gd_ff"] == pytest.approx(-5e-5)
+
+
+def test_a_lossy_bank_with_negative_resistance_fails():
+    loads = load_rows()
+    y_out = 1 / (-0.5 + 1 / (1j * OMEGA * 3e-12))
+    loads[0]["yout_re"], loads[0]["yout_im"] = y_out.real, y_out.imag
+    with pytest.raises(fit_model.FitError):
+        fit_model.fit(level_rows("ff") + level_rows("bo"), loads, middle_dbm("ff"))
