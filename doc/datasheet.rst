@@ -281,8 +281,8 @@ P1dB, in each state. Figures in bold miss the specification's limit.
 
 BO's P1dB and its PAE there are read with the drive bench's own P1dB rule
 from the BO levels (``bo.csv``) of the drive runs in the CI run of revision
-0cd6b0b, whose cells and layout, and every printed drive figure, equal run
-A's. The gain of both states
+0cd6b0b. Its cells and layout are run A's, and its FF P1dB, PAE at P1dB and
+FF-over-BO figures equal run A's at every corner. The gain of both states
 rises by about 2 dB with drive before it compresses,
 as class AB does. At every corner but ff_cold BO delivers more output than FF
 at the top drive level, because the gate nets' wiring capacitance leaves FF
