@@ -204,11 +204,12 @@ Longer jobs run outside CI, and their results are kept in the docs:
 | `make crossings` | every bench at the crossings of the specification's ranges | design notes |
 | `make plots` | the README's and datasheet's plots from the last whole sign-off run | doc/*.png |
 
-Before the model bench was added, the whole sign-off run of stepload_pa took
-45 to 50 minutes on 8 cores, mostly in the drive bench on the extracted core
-(two single-threaded ngspice runs a corner, 17 to 30 minutes each under load),
-and the pa_core run about 5 minutes. The model bench adds about 30
-CPU-minutes a corner, and its planted fault runs it again at every corner.
+In CI at revision 0cd6b0b, `.ci/run` took 100 minutes on 8 cores. The
+stepload_pa run took 62 minutes for its rows, mostly in the drive bench and
+the model bench on the extracted core (two single-threaded ngspice runs a
+bench and corner, 17 to 30 minutes each under load), and 32 minutes for its two
+planted faults, because the mode-line fault runs the model bench again at every
+corner. The pa_core run took about 6 minutes.
 
 ## Layout of the repository
 
