@@ -141,23 +141,6 @@ write model.raw
 """
 
 
-def waveforms(plot):
-    time = plot["time"]
-    wave = {name: (time, plot[name]) for name in ["v(out)", "v(inp)", "v(inn)", "i(vmp)", "i(vmn)",
-                                                  "v(vddpa)", "v(vdd)", "v(iref)"]}
-    wave["i_vddpa"] = (time, -plot["i(vvddpa)"])
-    wave["i_vdd"] = (time, -plot["i(vvdd)"])
-    wave["i_iref"] = (time, 50e-6 + 0 * time)
-    return wave
-
-
-def measure(wave, start):
-    return pa.measure_level(
-        wave, drive.FREQUENCY, start, drive.WINDOW, drive.LOAD_OHM, "v(out)",
-        [("v(inp)", "i(vmp)"), ("v(inn)", "i(vmn)")],
-        [("v(vddpa)", "i_vddpa"), ("v(vdd)", "i_vdd"), ("v(iref)", "i_iref")])
-
-
 def fit_row(wave, start, state, source_dbm, level):
     """One row of the fit's levels table from the transistor waveforms."""
     time, plus = wave["v(inp)"]
@@ -188,11 +171,11 @@ def transistors(context, state):
     name = f"transistors_{state}"
     context.run(name, transistor_deck(context, state, LEVELS[state]))
     folder = context.folder / name
-    wave = waveforms(rawfile.read_one(folder / "levels.raw", "transient"))
+    wave = drive.waveforms(rawfile.read_one(folder / "levels.raw", "transient"))
     levels, rows = [], []
     for index, source in enumerate([None] + LEVELS[state]):
         start = index * LEVEL_LENGTH + drive.SETTLE
-        level = measure(wave, start) if source is not None else None
+        level = drive.measure(wave, start) if source is not None else None
         if level:
             levels.append(level)
         rows.append(fit_row(wave, start, state, source, level))
@@ -203,8 +186,8 @@ def model_sweep(context, state, card):
     points, stop = quiet_first(MODEL_LEVELS)
     name = f"model_{state}"
     context.run(name, model_deck(context, state, card, drive.trapezoid_sources(points), stop, drive.MAX_STEP))
-    wave = waveforms(rawfile.read_one(context.folder / name / "model.raw", "transient"))
-    return [measure(wave, (index + 1) * LEVEL_LENGTH + drive.SETTLE) for index in range(len(MODEL_LEVELS))]
+    wave = drive.waveforms(rawfile.read_one(context.folder / name / "model.raw", "transient"))
+    return [drive.measure(wave, (index + 1) * LEVEL_LENGTH + drive.SETTLE) for index in range(len(MODEL_LEVELS))]
 
 
 def two_tone(context, state, card, tone_dbm, name):
@@ -219,7 +202,7 @@ vsn2 tone_n 0 sin(0 {-a:.6e} {high:.6e})"""
     context.run(name, model_deck(context, state, card, sources, stop, drive.MAX_STEP))
     plot = rawfile.read_one(context.folder / name / "model.raw", "transient")
     frequencies = [2 * low - high, low, high, 2 * high - low]
-    _, phasors = tones.fit_at(plot["time"], waveforms(plot)["v(out)"][1], frequencies, TONE_SETTLE, TONE_WINDOW)
+    _, phasors = tones.fit_at(plot["time"], drive.waveforms(plot)["v(out)"][1], frequencies, TONE_SETTLE, TONE_WINDOW)
     power = [pa.dbm(abs(p) ** 2 / (2 * drive.LOAD_OHM)) for p in phasors]
     return (power[1] + power[2]) / 2, max(power[0], power[3])
 
