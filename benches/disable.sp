@@ -50,6 +50,8 @@ foreach state ff bo
   let previous = -1
   let below_2ua = -1
   let inside_band = -1
+  let before = -1
+  let peak = -1
 
   * EN edge at half swing
   meas tran en_high avg enable from=0.5u to=0.9u
@@ -60,12 +62,16 @@ foreach state ff bo
   meas tran final avg current from=5u to=6u
   meas tran previous avg current from=4u to=5u
 
+  * quiescent current before the edge, and the burst after it while the cascode gates fall
+  meas tran before avg current from=0.9u to=1u
+  meas tran peak max current from=1u to=1.1u
+
   * last crossings of 2 uA and of the 10% band around the final current
   meas tran below_2ua when current=2u cross=last
   let deviation = abs(current - final) / final
   meas tran inside_band when deviation=0.1 cross=last
 
-  if en_high < 0 | edge < 0 | final <= 0 | previous <= 0 | below_2ua < 0 | inside_band < 0
+  if en_high < 0 | edge < 0 | final <= 0 | previous <= 0 | below_2ua < 0 | inside_band < 0 | before <= 0 | peak <= 0
     echo "Error: a measure failed in the $state state"
     let failed = 1
   else
@@ -73,6 +79,8 @@ foreach state ff bo
     let time_2ua = 1e9 * (below_2ua - edge)
     let time_settle = 1e9 * (inside_band - edge)
     let final_ua = 1e6 * final
+    let before_ma = 1e3 * before
+    let peak_ma = 1e3 * peak
 
     * the last crossings are only the disable times if the current has come to rest below the limit
     if final > 2u
@@ -88,6 +96,8 @@ foreach state ff bo
     echo "disable_settle_{$state}_ns = $&time_settle"
     echo "disable_final_{$state}_ua = $&final_ua"
     echo "disable_drift_{$state}_pct = $&drift"
+    echo "disable_before_{$state}_ma = $&before_ma"
+    echo "disable_peak_{$state}_ma = $&peak_ma"
     if time_2ua > worst_2ua
       let worst_2ua = time_2ua
     end
