@@ -179,6 +179,11 @@ wire loads.
    * - E
      - pa_core sign-off run ``signoff run -j 1 signoff/pa_core.toml`` of
        revision 31e75ef (layout unchanged since).
+   * - F
+     - ``make disable`` with ``benches/disable.sp`` of revision f253c7c, which
+       adds the current before and after the EN edge to run D's deck, at tt
+       and ff_hot on the cells and layout of run A. Its disable times repeat
+       run D's.
 
 RF performance
 --------------
@@ -663,6 +668,40 @@ value, which is taken over the last 1 us of a 6 us run.
    * - Final current, EN low (uA)
      - 0.37
      - 0.72
+
+The supply current does not fall at once. When EN falls, the driver's tail
+stops first and its outputs rise from 0.84 V to 1.20 V, which the coupling
+capacitors carry into the class-AB gates (0.45 V to 0.67 V at tt, FF). M1 then
+draws a burst from VDDPA until the cascode gates have fallen, about 20 ns
+later. The burst is common mode: both drains dip together, to 1.70 V at the
+lowest, and OUT stays at 0 V. Nothing swings beyond the supply. These
+figures are from a copy of the deck that steps 0.05 ns from 0.95 to 1.08 us
+and saves the core's nets, at tt on run A's cells; the same copy gave a peak
+of 183.7 mA.
+
+.. list-table:: Extracted core, run F
+   :header-rows: 1
+
+   * - Figure
+     - State
+     - tt
+     - ff_hot
+   * - Supply current just before EN falls (mA)
+     - FF
+     - 43.1
+     - 46.1
+   * - Peak supply current after EN falls (mA)
+     - FF
+     - 183.6
+     - 172.1
+   * - Supply current just before EN falls (mA)
+     - BO
+     - 34.7
+     - 37.4
+   * - Peak supply current after EN falls (mA)
+     - BO
+     - 127.4
+     - 120.8
 
 Supply current
 --------------

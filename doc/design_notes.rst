@@ -1227,3 +1227,23 @@ needs more input power at the back-off point, and its PAE there falls from
 14.2 to 13.7%. The steps were chosen on the schematic before the core was
 drawn. They should be set again on the drawn core together with the load
 states, once the gate routing is changed.
+
+Current burst when EN falls
+---------------------------
+
+The disable deck (``make disable``, extracted core, run F of the datasheet)
+shows the supply current rising from 43 mA to 184 mA in the 2.4 ns after EN
+falls at tt in FF (127 mA in BO), before it drops below 1 mA within 20 ns.
+Cause: EN switches the driver's footer directly, so the driver stops within
+about 2 ns and its outputs rise from 0.84 to 1.20 V. The coupling capacitors
+carry that step into the class-AB gates (0.45 to 0.67 V). The cascode gates
+are emptied by the stage's own 10 um switches (XMsp, XMsn) once EN_B has come
+through the control block. That takes about 20 ns, and until then M1 conducts
+hard. The burst is common mode and stays
+inside the supply (the drains dip to 1.70 V and OUT stays at 0 V), and no row
+of the specification bounds it. It is left as it is and stated in the
+datasheet. The fix would be to order the shut-down. One way is to hold the driver's
+footer on until the cascode gates are low. The other is to empty the cascode
+gates faster, or to switch the class-AB gates down from EN_B inside the
+stage. Either change reopens the
+wake and disable timing.

@@ -30,7 +30,8 @@ rows come from the model bench of revision 7423c65 at each corner on the same
 extracted netlist (`python3 benches/model.py --corner CORNER --core
 build/layout/pa_core_merged.spice`). The disable timing and the largest drive
 within the ratings come from `benches/disable.sp` and `scripts/rating_drive.py`
-of revision 8b8f3d4 on the same netlist (run D of the datasheet). Bold figures
+of revision 8b8f3d4 on the same netlist (run D of the datasheet), and the
+current burst after EN falls from the disable deck of revision f253c7c (run F). Bold figures
 miss their limit and stand in `signoff/pending`. `doc/datasheet.rst` gives
 every figure with its run.
 
@@ -49,6 +50,7 @@ every figure with its run.
 | Cascode gates within 5 mV after EN rises | ns | at most 300 | 151 | 182 | 195 | 116 | 125 |
 | Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.73 |  |
 | EN falling to supply current of 2 uA or less (datasheet) | ns |  | 397 |  |  | 361 |  |
+| Peak supply current after EN falls, FF (datasheet run F) | mA |  | 183.6 |  |  | 172.1 |  |
 | Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 59.7 to 66.5 |  |  |  |  |
 | Replica loop phase margin, worse state (project row) | deg | at least 45 | 73.9 | 73.9 | 84.2 | 64.9 | 73.1 |
 | Replica loop gain margin, worse state (project row) | dB | at least 10 | 17.7 | 18.4 | 15.8 | 19.2 | 16.9 |
