@@ -4,8 +4,10 @@
 Magic writes every drawn finger as a device of its own, which makes the
 extracted core run 30 to 40 times slower than the schematic. Each schematic
 device is rebuilt from its own fingers (widths and junction areas summed, its
-finger count kept), so an sg13_hv cascode unit keeps its own gate resistance.
-Every extracted capacitor and resistor is kept as written.
+finger count kept), and the copies of a device that share nets and sizes
+become one instance with m, their junction areas the copies' mean. The kit's
+sg13_hv model scales its gate resistance with m, so a cascode unit keeps its
+own. Every extracted capacitor and resistor is kept as written.
 """
 
 import argparse
@@ -94,17 +96,39 @@ def merge(extracted, devices):
             if abs(total - width) > 0.01 * width:
                 raise MergeError(f"{key[0]} on gate {key[1]}: drawn width {total:.4g} against {width:.4g}")
             sums = {name: sum(number(values[name]) for values in taken) for name in ("as", "ad", "ps", "pd")}
-            nets = " ".join(spelled[net.lower()] for net in (drain, key[1], source, key[2]))
-            merged.append(f"XM{len(merged)} {nets} {key[0]} w={total * 1e6:.6g}u l={key[3] * 1e6:.6g}u "
-                          f"ng={fingers} as={sums['as'] * 1e12:.6g}p ad={sums['ad'] * 1e12:.6g}p "
-                          f"ps={sums['ps'] * 1e6:.6g}u pd={sums['pd'] * 1e6:.6g}u")
+            merged.append((key, drain, source, fingers, total, sums))
     if groups:
         key = next(iter(groups))
         raise MergeError(f"drawn {key[0]} on gate {key[1]} has no schematic device")
     start = next((k for k, line in enumerate(kept) if line.lower().startswith(".subckt")), None)
     if start is None:
         raise MergeError("the extracted netlist has no .subckt line")
-    return kept[:start + 1] + merged + kept[start + 1:]
+    return kept[:start + 1] + parallel(merged, spelled) + kept[start + 1:]
+
+
+def parallel(devices, spelled):
+    """One instance with m for the copies that share nets, sizes and finger count.
+
+    A copy drawn with its drain and source the other way round joins too, its
+    junction areas swapped to match, and the instance takes the copies' mean.
+    """
+    copies = collections.defaultdict(list)
+    for key, drain, source, fingers, width, sums in devices:
+        copies[(key, fingers, round(width, 12))].append((drain, source, sums))
+    lines = []
+    for (key, fingers, width), found in copies.items():
+        drain, source, _ = found[0]
+        areas = {name: 0.0 for name in ("as", "ad", "ps", "pd")}
+        for this_drain, _, sums in found:
+            flipped = this_drain.lower() != drain.lower()
+            for name in areas:
+                other = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[name] if flipped else name
+                areas[name] += sums[other] / len(found)
+        nets = " ".join(spelled[net.lower()] for net in (drain, key[1], source, key[2]))
+        lines.append(f"XM{len(lines)} {nets} {key[0]} w={width * 1e6:.6g}u l={key[3] * 1e6:.6g}u ng={fingers} "
+                     f"as={areas['as'] * 1e12:.6g}p ad={areas['ad'] * 1e12:.6g}p ps={areas['ps'] * 1e6:.6g}u "
+                     f"pd={areas['pd'] * 1e6:.6g}u m={len(found)}")
+    return lines
 
 
 def main(argv=None):
