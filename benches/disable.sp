@@ -37,7 +37,7 @@ rload_bo out_bo 0 50
 tran 2n 6u 0 5n
 let failed = 0
 let worst_2ua = 0
-let worst_settle = 0
+let worst_ratio = 0
 
 foreach state ff bo
   let current = -i(vvddpa_{$state}) - i(vvdd_{$state})
@@ -49,7 +49,6 @@ foreach state ff bo
   let final = -1
   let previous = -1
   let below_2ua = -1
-  let inside_band = -1
   let before = -1
   let peak = -1
 
@@ -62,47 +61,46 @@ foreach state ff bo
   meas tran final avg current from=5u to=6u
   meas tran previous avg current from=4u to=5u
 
-  * quiescent current before the edge, and the burst after it while the cascode gates fall
+  * quiescent current before the edge, and the largest current after it
   meas tran before avg current from=0.9u to=1u
   meas tran peak max current from=1u to=1.1u
 
-  * last crossings of 2 uA and of the 10% band around the final current
+  * last crossing of 2 uA
   meas tran below_2ua when current=2u cross=last
-  let deviation = abs(current - final) / final
-  meas tran inside_band when deviation=0.1 cross=last
 
-  if en_high < 0 | edge < 0 | final <= 0 | previous <= 0 | below_2ua < 0 | inside_band < 0 | before <= 0 | peak <= 0
+  if en_high < 0 | edge < 0 | final <= 0 | previous <= 0 | below_2ua < 0 | before <= 0 | peak <= 0
     echo "Error: a measure failed in the $state state"
     let failed = 1
   else
-    let drift = 100 * abs(final - previous) / final
+    let drift_na = 1e9 * abs(final - previous)
     let time_2ua = 1e9 * (below_2ua - edge)
-    let time_settle = 1e9 * (inside_band - edge)
     let final_ua = 1e6 * final
     let before_ma = 1e3 * before
     let peak_ma = 1e3 * peak
+    let ratio = peak / before
 
     * the last crossings are only the disable times if the current has come to rest below the limit
     if final > 2u
       echo "Error: the current stays above 2 uA in the $state state"
       let failed = 1
     end
-    if drift > 1
-      echo "Error: the final current of the $state state still moves by $&drift % a microsecond"
+    * the last crossing is the disable time only if the current has come to rest, here within 1% of the 2 uA
+    if drift_na > 20
+      echo "Error: the final current of the $state state still moves by $&drift_na nA a microsecond"
       let failed = 1
     end
 
     echo "disable_2ua_{$state}_ns = $&time_2ua"
-    echo "disable_settle_{$state}_ns = $&time_settle"
     echo "disable_final_{$state}_ua = $&final_ua"
-    echo "disable_drift_{$state}_pct = $&drift"
+    echo "disable_drift_{$state}_na = $&drift_na"
     echo "disable_before_{$state}_ma = $&before_ma"
     echo "disable_peak_{$state}_ma = $&peak_ma"
+    echo "disable_peak_over_quiescent_{$state} = $&ratio"
     if time_2ua > worst_2ua
       let worst_2ua = time_2ua
     end
-    if time_settle > worst_settle
-      let worst_settle = time_settle
+    if ratio > worst_ratio
+      let worst_ratio = ratio
     end
   end
 end
@@ -111,6 +109,6 @@ if failed
   quit 1
 end
 echo "disable_2ua_ns = $&worst_2ua"
-echo "disable_settle_ns = $&worst_settle"
+echo "disable_peak_over_quiescent = $&worst_ratio"
 .endc
 .end

@@ -22,6 +22,10 @@ xmn OUTN GN TAIL GND sg13_lv_nmos w=600u l=0.13u ng=120
 
 * footer
 * keep the footer under 1 ohm at ss_hot (EN at 1.62 V). the bias replica copies its 10 um finger.
-xfooter TAIL EN GND GND sg13_hv_nmos w=4000u l=0.45u ng=400
+* its gate follows EN through 5 kohm, so after EN falls the footer stays on for about 40 ns.
+* Opened at once, it let the driver's outputs step up through Cc into the class-AB gates while
+* the cascode gates were still high, and the stage drew 184 mA for 5 ns.
+xfooter_gate EN FOOT GND rppd w=1u l=19u b=0 ; 5 kohm against about 10 pf of gate
+xfooter TAIL FOOT GND GND sg13_hv_nmos w=4000u l=0.45u ng=400
 + as='10u*(2*0.34u+199*0.38u)' ad='10u*0.19u*400' ps='2*(10u*201+2*0.34u+199*0.38u)' pd='(10u+0.38u)*400' ; 0.6 ohm at tt
 .ends driver
