@@ -13,14 +13,13 @@ XMsw SP GATE SN VSS sg13_hv_nmos w=100u l=0.45u ng=20 m=40 as=20.5p ad=19p ps=11
 * drain and source level
 * the divider between the two mode lines rests the drain and source at 0.1 vddpa in back-off
 * and 0.9 vddpa in full power. At 0 V the drains' common-mode swing forward-biased the
-* junctions of the on switch. The divider draws about 0.7 ua at ff_hot whatever EN is, and
-* the level takes about 10 us to follow a change of MODE.
-XRrest_i REST MODE_I VSS rhigh w=0.5u l=1350u $ 3.7 mohm
-XRrest_b REST MODE_B VSS rhigh w=0.5u l=150u $ 0.4 mohm
-XRsp SP REST VSS rhigh w=0.5u l=10u
-XRsn SN REST VSS rhigh w=0.5u l=10u
+* junctions of the on switch. At 8 kohm it follows MODE in about 50 ns, and it draws
+* 0.22 ma only while EN is high, because ctrl holds both mode lines low otherwise.
+XRrest_i REST MODE_I VSS rppd w=0.5u l=13.8u $ 7.2 kohm
+XRrest_b REST MODE_B VSS rppd w=0.5u l=1.5u $ 0.8 kohm
+XRsp SP REST VSS rhigh w=0.5u l=2.5u $ 7.5 kohm against about 5 pf, far above the bank reactance
+XRsn SN REST VSS rhigh w=0.5u l=2.5u
 
 * gate feed
-* 27 kohm is far above the bank reactance
-XRg GATE MODE_I VSS rhigh w=0.5u l=10u
+XRg GATE MODE_I VSS rhigh w=0.5u l=2.5u $ 7.5 kohm against the switch's 8 pf of gate
 .ends bank_primary
