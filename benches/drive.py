@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Stepped 2.4 GHz drive sweep in both load states: P1dB, PAE and back-off figures."""
+"""Stepped 2.4 GHz drive sweep in both load states: P1dB, PAE and back-off figures, and the burst start."""
 
 import math
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 
-from pameas import bench, pa, rawfile, spice  # noqa: E402
+from pameas import bench, envelope, pa, rawfile, spice, tones  # noqa: E402
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -22,6 +24,12 @@ FIRST_DBM = -8.0
 STEP_DB = 1.0
 LEVELS = 25
 MAX_STEP = 4e-12
+
+# burst start: no drive, then a step to the ladder's level nearest the full-power P1dB, held until settled
+BURST_QUIET = 10e-9
+BURST_HOLD = 250e-9
+BURST_AFTER = 10e-9
+BURST_BAND_DB = 0.5
 
 # nets inside pa_core; an extracted netlist flattens xstage.xp to xstage_xp
 INNER = {
@@ -43,8 +51,9 @@ OUTER = {
 def probes(context):
     """Probe names for the netlist in use, schematic or extracted."""
     flat = False
-    if context.netlist:
-        text = pathlib.Path(context.netlist).read_text(errors="replace").lower()
+    netlist = context.netlist or context.core
+    if netlist:
+        text = pathlib.Path(netlist).read_text(errors="replace").lower()
         flat = "xstage_xp" in text and "xstage.xp" not in text
     inner = {key: "v(xdut.xcore." + (net.replace(".", "_") if flat else net) + ")" for key, net in INNER.items()}
     return {**inner, **OUTER}
@@ -145,6 +154,30 @@ def sweep(context, state, levels_dbm, source=None, name=None):
     return levels, plot
 
 
+def burst(context, level_dbm, ladder_dbm):
+    """The output's shortfall 10 ns after drive starts, the time until it stays within 0.5 dB, and its settled
+    value against the ladder's reading at the same level."""
+    a = amplitude(level_dbm)
+    points = [(0.0, 0.0), (BURST_QUIET, 0.0)]
+    cycles = int(round(BURST_HOLD / PERIOD))
+    for cycle in range(cycles):
+        start = BURST_QUIET + cycle * PERIOD
+        points += [(start + EDGE / 2, a), (start + PERIOD / 2 - EDGE / 2, a),
+                   (start + PERIOD / 2 + EDGE / 2, -a), (start + PERIOD - EDGE / 2, -a)]
+    stop = BURST_QUIET + cycles * PERIOD
+    points.append((stop, 0.0))
+    context.run("burst", deck(context, "ff", trapezoid_sources(points), stop))
+    plot = rawfile.read_one(context.folder / "burst" / "drive.raw", "transient")
+    wave = waveforms(plot)
+    settled = measure(wave, stop - PERIOD - WINDOW).pout_dbm
+    early = measure(wave, BURST_QUIET + BURST_AFTER - WINDOW / 2).pout_dbm
+    ends, amplitudes = envelope.track(plot["time"], plot["v(out)"], FREQUENCY, BURST_QUIET, stop - PERIOD, WINDOW)
+    levels = 10 * np.log10(amplitudes ** 2 / 2 / LOAD_OHM / 1e-3)
+    settle = envelope.settle_time(ends, levels, BURST_QUIET, settled, BURST_BAND_DB)
+    return {"level_dbm": level_dbm, "shortfall_db": settled - early, "settle_ns": settle * 1e9,
+            "settled_dbm": settled, "ladder_dbm": ladder_dbm, "settled_vs_ladder_db": settled - ladder_dbm}
+
+
 def window(plot, level):
     time = plot["time"]
     level_length = CYCLES_PER_LEVEL * PERIOD
@@ -191,14 +224,20 @@ def main():
     try:
         names = probes(context)
         # the two states run side by side, one single-threaded ngspice each
+        # the burst start follows the full-power sweep, since it steps to that sweep's P1dB level
         with ThreadPoolExecutor(2) as pool:
             runs = [pool.submit(sweep, context, state, levels_dbm) for state in ("ff", "bo")]
-            (full, full_plot), (backed, backed_plot) = (run.result() for run in runs)
+            full, full_plot = runs[0].result()
+            nearest = min(int(round(pa.p1db(full)[1])), LEVELS - 1)
+            start = pool.submit(burst, context, levels_dbm[nearest], full[nearest].pout_dbm)
+            backed, backed_plot = runs[1].result()
+            started = start.result()
         figures = pa.backoff(full, backed)
         low, swing, drive_swing = probe_figures(full_plot, names, figures["p1db_position"])
         offsets_ff = gate_offsets(full_plot, names, LEVELS)
         offsets_bo = gate_offsets(backed_plot, names, LEVELS)
-    except (spice.SimulationError, rawfile.RawFileError, pa.MeasureError, KeyError) as error:
+    except (spice.SimulationError, rawfile.RawFileError, pa.MeasureError, envelope.EnvelopeError, tones.WindowError,
+            KeyError) as error:
         print(f"drive bench failed: {error}", file=sys.stderr)
         return 1
     write_table(context.folder / "ff.csv", levels_dbm, full, offsets_ff)
@@ -226,6 +265,12 @@ def main():
     print(f"pdc_vdd_p1db_ff_mw = {pa.at(position, [level.supplies[1] for level in full]) * 1e3:.2f}")
     print(f"vg_m1_offset_p1db_mv = {offsets_ff[at_p1db] * 1e3:.2f}")
     print(f"vg_m1_offset_max_mv = {max(offsets_ff + offsets_bo, key=abs) * 1e3:.2f}")
+    print(f"burst_level_dbm = {started['level_dbm']:.1f}")
+    print(f"burst_shortfall_10ns_db = {started['shortfall_db']:.3f}")
+    print(f"burst_settle_ns = {started['settle_ns']:.1f}")
+    print(f"burst_settled_dbm = {started['settled_dbm']:.3f}")
+    print(f"burst_ladder_dbm = {started['ladder_dbm']:.3f}")
+    print(f"burst_settled_vs_ladder_db = {started['settled_vs_ladder_db']:.3f}")
     return 0
 
 
