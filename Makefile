@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: setup all tables model layout extract layout-picture test signoff drive-checks efficiency load-states disable rating-drive crossings plots clean
+.PHONY: setup all tables model layout extract parasitics layout-picture test signoff drive-checks efficiency load-states rating-drive crossings plots clean
 
 all: tables model layout extract
 
@@ -27,12 +27,17 @@ layout: build/layout/pa_core.gds
 build/layout/pa_core.gds: layout/draw_core.py cells/power_stage.sp cells/bank_primary.sp cells/bank_secondary.sp
 	$(PYTHON) layout/draw_core.py --out $@ --paths cells/pa_core_paths.sp
 
-# Magic's extraction through signoff, its fingers merged back into the schematic's devices
+# Magic's extraction through signoff, its fingers merged back into the schematic's devices and their copies into
+# one instance each
 extract: build/layout/pa_core_merged.spice
 
 build/layout/pa_core_merged.spice: build/layout/pa_core.gds scripts/merge_fingers.py
 	signoff extract signoff/pa_core.toml pa_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_core.spice --out $@
+
+# wiring capacitance of the gate, cascode source and drain nets against the layout's targets
+parasitics: build/layout/pa_core_merged.spice
+	$(PYTHON) scripts/parasitics.py $<
 
 # the committed picture of the core
 layout-picture: build/layout/pa_core.gds
@@ -74,16 +79,6 @@ load-states: $(CORE)
 	fail=0; for pid in $$a $$b; do wait $$pid || fail=1; done; \
 	for run in tt ss_hot; do echo "== $$run"; cat build/load_states/$$run.txt; done; \
 	exit $$fail
-
-# EN falling to the disabled current, tt and ff_hot on the extracted core, outside CI; results go to doc/datasheet.rst
-disable: $(CORE)
-	mkdir -p build/disable
-	sed 's|^\.include cells/pa_core\.sp$$|.include $(abspath $(CORE))|' benches/disable.sp > build/disable/disable.sp
-	for corner in tt ff_hot; do \
-	    $(PYTHON) scripts/pameas/spice.py build/disable/disable.sp --corner $$corner --dir build/disable/$$corner \
-	        > build/disable/$$corner.txt || exit 1; \
-	    echo "== $$corner"; grep '^disable_' build/disable/$$corner.txt; \
-	done
 
 # largest drive that keeps every device within its rating, every corner on the extracted core, two corners
 # at a time, outside CI; results go to doc/datasheet.rst

@@ -3,8 +3,9 @@
 * input coupling and class-ab gate feed
 * 20 pf passes about 0.87 of the driver swing against the gate and its miller part
 * four 5 pf plates each, as the kit's mim stops at 8 pf
-XCcp INP GP cap_cmim w=57.7u l=57.7u m=4
-XCcn INN GN cap_cmim w=57.7u l=57.7u m=4
+* the gate takes the top plate, so the bottom plate's substrate capacitance loads the driver instead
+XCcp GP INP cap_cmim w=57.7u l=57.7u m=4
+XCcn GN INN cap_cmim w=57.7u l=57.7u m=4
 * 100 ohm against Cc and the gate gives about 2.3 ns, so the gate mean follows the driver's falling mean output within the sweep's 5 ns settle
 XRbp GP VG_AB VSS rppd w=20u l=7.4u
 XRbn GN VG_AB VSS rppd w=20u l=7.4u

@@ -2,7 +2,7 @@
 """Draw pa_core: the kit's PCells for every device, placed and wired with gdstk."""
 
 import argparse
-import math
+import collections
 import os
 import re
 import sys
@@ -34,10 +34,17 @@ CUT_OHM = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "tv1": 2.2, "tv2"
 DENSITY = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "tm1": 15.0, "tm2": 16.0}
 CUT_MA = {"via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "tv1": 1.4, "tv2": 10.0}
 PEAK_MA = 130.0
-STRIP = 20.0
-PRIMARY_COLUMNS = 5
-SECONDARY_COLUMNS = 3
-DIVIDER_SEGMENT = 10.0
+
+# stage rows a side, M1 beside its cascodes
+ROWS = 10
+GAP = 4.0
+PLATE_GAP = 2.5
+RING = 4.0
+TIE = 0.78
+# the cascode's drain and source straps 1 um apart and its stripes 0.3 um wide, as the wiring between its
+# drain and source stripes is the largest part of both nodes' capacitance
+GAP_XP = 1.0
+STRIPE_XP = 0.3
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV", "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh",
           "rsil": "rsil"}
@@ -46,8 +53,6 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV", "cap_cmim": "cmim", 
 def snap(value):
     return round(value / GRID) * GRID
 
-
-# schematic sizes
 
 def um(text):
     scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
@@ -135,6 +140,9 @@ class Kit:
         self.cells[key] = (cell, boxes)
         return self.cells[key]
 
+    def width(self, name, **params):
+        return max(b[2] for b in self.cell(name, **params)[1][(1, 0)])
+
 
 # drawing
 
@@ -197,40 +205,33 @@ def hbox(x0, x1, y0, y1):
     return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
-# mos with straps
-
 class Mos:
     """A MOS PCell placed with its lower-left active corner at (x, y), fingers vertical.
 
-    Even stripes are one terminal (the outer one, called source), odd stripes the other. Each has an M2 strap over
-    its half of the finger, and the gates are joined by a poly bar with an M1 and M2 strap above or below."""
+    Even stripes are one terminal (called source), odd stripes the other. Each has an M2 strap over its part of the
+    finger, split apart by gap, and the gates are joined by a poly bar with an M1 and M2 strap above or below."""
 
-    def __init__(self, canvas, kit, model, w, l, ng, x, y, gate="top", source="bottom"):
-        params = {"w": w, "l": l, "ng": str(ng)}
-        cell, boxes = kit.cell(MODELS[model], **params)
+    def __init__(self, canvas, kit, model, w, l, ng, x, y, gate="top", source="bottom", gap=0.3, stripe=0.55):
+        cell, boxes = kit.cell(MODELS[model], w=w, l=l, ng=str(ng))
         canvas.place(cell, x, y)
-        self.hv = model == "sg13_hv_nmos"
         active = boxes[(1, 0)]
         self.x0 = x + min(b[0] for b in active)
         self.x1 = x + max(b[2] for b in active)
-        self.finger = w / ng
-        stripes = sorted({(b[0] + b[2]) / 2 for b in boxes[(8, 0)] if b[3] - b[1] > self.finger - 0.01})
-        gates = sorted(b for b in boxes[(5, 0)] if b[3] - b[1] > self.finger)
-        self.stripes = [x + s for s in stripes]
+        f = self.finger = w / ng
+        self.stripes = [x + s for s in sorted({(b[0] + b[2]) / 2 for b in boxes[(8, 0)] if b[3] - b[1] > f - 0.01})]
+        gates = sorted(b for b in boxes[(5, 0)] if b[3] - b[1] > f)
         self.gate_x = (x + gates[0][0], x + gates[-1][2])
-        half = self.finger / 2
-        low = (y + 0.05, y + half - 0.15)
-        high = (y + half + 0.15, y + self.finger - 0.05)
-        regions = {"source": low if source == "bottom" else high, "drain": high if source == "bottom" else low}
+        low = (y + 0.05, y + f / 2 - gap / 2)
+        high = (y + f / 2 + gap / 2, y + f - 0.05)
+        self.regions = {"source": low if source == "bottom" else high, "drain": high if source == "bottom" else low}
         # widen the stripes where the finger pitch allows, because the PCell's 0.16 um carries only 0.16 mA
-        pitch = self.stripes[1] - self.stripes[0]
-        self.stripe_width = 0.55 if pitch >= 0.8 else 0.16
+        self.stripe_width = stripe if self.stripes[1] - self.stripes[0] >= 0.8 else 0.16
         if self.stripe_width > 0.16:
             for cx in self.stripes:
-                canvas.box("m1", cx - self.stripe_width / 2, y, cx + self.stripe_width / 2, y + self.finger)
+                canvas.box("m1", cx - self.stripe_width / 2, y, cx + self.stripe_width / 2, y + f)
         self.straps, self.cuts = {}, {}
         for role, parity in (("source", 0), ("drain", 1)):
-            ry0, ry1 = regions[role]
+            ry0, ry1 = self.regions[role]
             chosen = self.stripes[parity::2]
             self.cuts[role] = 0
             for cx in chosen:
@@ -238,7 +239,11 @@ class Mos:
                 self.cuts[role] += canvas.via("m1", (cx - 0.145, ry0, cx + 0.145, ry1))
             self.straps[role] = canvas.box("m2", chosen[0] - 0.145, ry0, chosen[-1] + 0.145, ry1)
         gx0, gx1 = self.gate_x
-        f = self.finger
+        if gate is None:
+            self.gate = None
+            if model == "sg13_hv_nmos":
+                canvas.box("tgo", self.x0 - 0.27, y - 0.52, self.x1 + 0.27, y + f + 0.52)
+            return
         if gate == "top":
             bar, row, strap = (y + f + 0.18, y + f + 0.88), (y + f + 0.45, y + f + 0.61), (y + f + 0.30, y + f + 0.80)
         else:
@@ -251,11 +256,9 @@ class Mos:
         canvas.box("m1", gx0, strap[0], gx1, strap[1])
         canvas.via("m1", (gx0, strap[0], gx1, strap[1]))
         self.gate = canvas.box("m2", gx0, strap[0], gx1, strap[1])
-        if self.hv:
+        if model == "sg13_hv_nmos":
             canvas.box("tgo", self.x0 - 0.27, min(y - 0.52, bar[0] - 0.27), self.x1 + 0.27, max(y + f + 0.52, bar[1] + 0.27))
 
-
-# resistance of drawn wiring
 
 def sheet(layer, length, width):
     return SHEET[layer] * length / width
@@ -269,6 +272,7 @@ class Core:
         self.secondary = {name: Device(entry) for name, entry in found["bank_secondary"].items()}
         self.kit = Kit()
         self.canvas = Canvas("pa_core")
+        self.checks = []
 
     # mirrored drawing: side -1 is the DP half (left), +1 the DN half (right); a is the distance from the centre line
 
@@ -278,369 +282,382 @@ class Core:
     def stack(self, side, a0, y0, a1, y1, lower, upper):
         return self.canvas.stack(hbox(side * a0, side * a1, y0, y1), lower, upper)
 
+    def left(self, side, a, width):
+        """x of the left edge of something width wide whose inner edge lies a from the centre line."""
+        return side * a if side > 0 else -(a + width)
+
     def cap(self, device, x, y):
         """A cmim plate with its MIM's lower-left corner at (x, y); returns the MIM box."""
         w, l = device.size("w"), device.size("l")
-        cell, _ = self.kit.cell("cmim", w=w, l=l)
-        self.canvas.place(cell, x, y)
+        self.canvas.place(self.kit.cell("cmim", w=w, l=l)[0], x, y)
         return (x, y, x + w, y + l)
 
-    def top_plate(self, mim, centre=None):
-        """TopVia2 over a cmim's top plate; returns the TopMetal2 pad.
-
-        The pad is a strip of at most 20 um, because TopMetal2 wider than 30 um needs slits (Slt.c) and the
-        corner where a strip meets a crossing bar must stay narrower than that too."""
+    def top_plate(self, mim, centre=None, strip=20.0):
+        """TopVia2 over a cmim's top plate; returns the TopMetal2 pad, a strip of at most 20 um, because TopMetal2
+        wider than 30 um needs slits (Slt.c)."""
         x0, y0, x1, y1 = mim
-        inset = 0.6
-        centre = (x0 + x1) / 2 if centre is None else centre
-        half = min(x1 - x0 - 2 * inset, STRIP) / 2
-        pad = (max(x0 + inset, centre - half), y0 + inset, min(x1 - inset, centre + half), y1 - inset)
-        self.canvas.box("tm2", *pad)
-        count = self.canvas.cuts("tv2", pad[0] + 0.5, pad[1] + 0.5, pad[2] - 0.5, pad[3] - 0.5)
-        return pad, count
+        half = min(x1 - x0 - 1.2, strip) / 2
+        centre = (x0 + x1) / 2 if centre is None else min(max(centre, x0 + 0.6 + half), x1 - 0.6 - half)
+        pad = self.canvas.box("tm2", centre - half, y0 + 0.6, centre + half, y1 - 0.6)
+        self.canvas.cuts("tv2", pad[0] + 0.5, pad[1] + 0.5, pad[2] - 0.5, pad[3] - 0.5)
+        return pad
 
-    # stage rows: each unit is one M3 (M4) instance over its share of M1 (M2)
+    def resistor(self, kind, device, x, y, length=None):
+        """A poly resistor with its body's lower-left at (x, y); returns its heads (lower, upper) on Metal1."""
+        cell, boxes = self.kit.cell(kind, w=device.size("w"), l=length or device.size("l"))
+        self.canvas.place(cell, x, y)
+        found = []
+        for b in (min(boxes[(8, 0)], key=lambda b: b[1]), max(boxes[(8, 0)], key=lambda b: b[1])):
+            # a pad tall enough for a via
+            cx, cy = x + (b[0] + b[2]) / 2, y + (b[1] + b[3]) / 2
+            half = max(0.3, (b[2] - b[0]) / 2)
+            found.append(self.canvas.box("m1", cx - half, cy - 0.25, cx + half, cy + 0.25))
+        return found
 
-    def draw_rows(self, y_base):
-        m3, m1 = self.stage["XM3"], self.stage["XM1"]
-        count = m3.m
-        w3, l3, ng3 = m3.size("w"), m3.size("l"), m3.ng
-        w1, l1 = m1.size("w"), m1.size("l")
-        fingers = m1.ng * m1.m
-        finger1, finger3 = w1 / m1.ng, w3 / ng3
-        if fingers < count:
-            raise SystemExit(f"M1 has {fingers} fingers for {count} cascode units")
-        _, boxes = self.kit.cell("nmosHV", w=w3, l=l3, ng=str(ng3))
-        device = max(b[2] for b in boxes[(1, 0)]) - min(b[0] for b in boxes[(1, 0)])
-        pitch = snap(device + 2.8)
-        per_row = int((self.band_half - 47.0) / pitch)
-        rows = math.ceil(count / per_row)
-        self.unit_edge = per_row * pitch
-        edge = self.unit_edge
-        trunk = {"x": (edge + 1, edge + 5), "cg": (edge + 6, edge + 10), "g": (edge + 11, edge + 15),
-                 "d": (edge + 17, edge + 29), "vss": (edge + 35, edge + 47)}
-        self.trunk = trunk
-
-        # fingers of M1 for each (row, slot) place; each place is used once by either side
-        places = [(r, i) for r in range(rows) for i in range(min(per_row, count - r * per_row))]
-        share = {place: fingers // count + (n < fingers % count) for n, place in enumerate(places)}
-
-        height = 5.8 + finger1 + 2.4 + finger3 + 6.3
-        self.rows = []
-        for r in range(rows):
-            yb = y_base + r * height
-            used = min(per_row, count - r * per_row)
-            near = -1 if r % 2 == 0 else 1          # side whose gate tracks are nearer the devices
-            on_tm2 = -1 if r % 2 == 0 else 1        # side whose drains join a TopMetal2 track
-            y1 = yb + 5.8
-            y3 = y1 + finger1 + 2.4
-            tracks = {
-                "g_far": (yb, yb + 2.0), "g_near": (yb + 2.5, yb + 4.5),
-                "x": {-1: (y1 + finger1 + 0.45, y1 + finger1 + 0.95), 1: (y1 + finger1 + 1.45, y1 + finger1 + 1.95)},
-                "cg_near": (y3 + finger3 + 1.3, y3 + finger3 + 3.3), "cg_far": (y3 + finger3 + 3.8, y3 + finger3 + 5.8),
-            }
-            source = (y1 + 0.05, y1 + finger1 / 2 - 0.15)
-            drain = (y3 + finger3 / 2 + 0.15, y3 + finger3 - 0.05)
-            # drain tracks as wide as the neighbouring vss tracks allow (TopMetal2 wider than 5 um keeps 5 um apart)
-            strip1 = (drain[1] + 1.7, min(yb + height + 3.1, y_base + rows * height + 1.5))
-            track2 = (source[1] + 6.2, yb + height - 0.4)
-            row = {"yb": yb, "y1": y1, "y3": y3, "source": source, "drain": drain, "tracks": tracks, "on_tm2": on_tm2,
-                   "strip1": strip1, "track2": track2, "units": used, "near": near}
-            self.rows.append(row)
-
-            # slots: right half from the centre outward in PNNP order, the left half its mirror with sides swapped
-            for half in (-1, 1):
-                for i in range(used):
-                    owner = (-1 if "PNNP"[i % 4] == "P" else 1) * (1 if half == 1 else -1)
-                    centre = half * (i + 0.5) * pitch
-                    self.unit(row, owner, centre, share[(r, i)], (w3, l3, ng3), (finger1, l1))
-
-            # vss: continuous strap stack over the M1 sources, TopMetal1 out to the outer trunks
-            row["vss_cuts"] = self.canvas.stack((-edge + 0.6, source[0], edge - 0.6, source[1]), "m2", "tm1")
-            vss1 = (source[0] - 1.0, source[1] + 2.5)
-            vss2 = (source[0] - 1.0, source[1] + 1.0)
-            self.canvas.box("tm1", -trunk["vss"][1], source[0], trunk["vss"][1], source[1])
-            self.canvas.box("tm2", -trunk["d"][0] + 5.5, vss2[0], trunk["d"][0] - 5.5, vss2[1])
-            row["vss_cuts"]["tv2"] = self.canvas.cuts("tv2", -edge + 1.1, source[0] + 0.5, edge - 1.1, source[1] - 0.5)
-            row["vss1"], row["vss2"] = vss1, vss2
-            for side in (-1, 1):
-                self.box("tm1", side, edge - 0.6, vss1[0], trunk["vss"][1], vss1[1])
-                self.box("tm2", side, trunk["vss"][0], vss2[0], trunk["vss"][1], vss2[1])
-                row["vss_trunk_cuts"] = self.canvas.cuts("tv2", *hbox(side * (trunk["vss"][0] + 0.5), side * (trunk["vss"][1] - 0.5),
-                                                                       vss1[0] + 0.5, vss1[1] - 0.5))
-
-            # gate tracks, doubled on Metal2 and Metal3, each out to its own trunk
-            for side in (-1, 1):
-                for name in ("g", "cg"):
-                    y0, y1_ = tracks[f"{name}_near" if side == near else f"{name}_far"]
-                    box = hbox(side * trunk[name][1], -side * edge, y0, y1_)
-                    self.canvas.box("m2", *box)
-                    self.canvas.box("m3", *box)
-                    self.canvas.via("m2", hbox(-edge, edge, y0, y1_))
-                    self.stack(side, trunk[name][0], y0, trunk[name][1], y1_, "m2", "m5")
-                # cascode sources: Metal4 track out to the trunk
-                y0, y1_ = tracks["x"][side]
-                self.canvas.box("m4", *hbox(side * trunk["x"][1], -side * edge, y0, y1_))
-                self.stack(side, trunk["x"][0], y0, trunk["x"][1], y1_, "m4", "m5")
-
-            # drains: one side on a TopMetal2 track, the other on a TopMetal1 strip
-            for side in (-1, 1):
-                if side == on_tm2:
-                    self.canvas.box("tm2", *hbox(side * trunk["d"][1], -side * edge, *track2))
-                else:
-                    self.canvas.box("tm1", *hbox(side * trunk["d"][1], -side * edge, *strip1))
-                    row["strip_cuts"] = self.canvas.cuts("tv2", *hbox(side * (trunk["d"][0] + 0.5), side * (trunk["d"][1] - 0.5),
-                                                                      strip1[0] + 0.5, strip1[1] - 0.5))
-        return y_base + rows * height
-
-    def unit(self, row, side, centre, fingers, hv, lv):
+    def tap(self, head, y, upper="m3", offset=0.0):
+        """A resistor head on Metal1 taken on Metal2, offset sideways, to height y and up to a wire on upper there."""
         canvas = self.canvas
-        w3, l3, ng3 = hv
-        finger1, l1 = lv
-        _, boxes = self.kit.cell("nmos", w=fingers * finger1, l=l1, ng=str(fingers))
-        width1 = max(b[2] for b in boxes[(1, 0)])
-        _, boxes = self.kit.cell("nmosHV", w=w3, l=l3, ng=str(ng3))
-        width3 = max(b[2] for b in boxes[(1, 0)])
-        tracks = row["tracks"]
+        canvas.via("m1", head)
+        cx = (head[0] + head[2]) / 2 + offset
+        canvas.box("m2", min(head[0], cx - 0.3), head[1], max(head[2], cx + 0.3), head[3])
+        canvas.box("m2", cx - 0.3, min(head[1], y - 0.6), cx + 0.3, max(head[3], y + 0.6))
+        canvas.stack((cx - 0.6, y - 0.6, cx + 0.6, y + 0.6), "m2", upper)
 
-        lower = Mos(canvas, self.kit, "sg13_lv_nmos", fingers * finger1, l1, fingers, centre - width1 / 2, row["y1"],
-                    gate="bottom", source="bottom")
-        upper = Mos(canvas, self.kit, "sg13_hv_nmos", w3, l3, ng3, centre - width3 / 2, row["y3"], gate="top",
-                    source="bottom")
+    # positions, from the sizes of the devices
 
-        # M1 gate to its track
-        gx0, gx1 = lower.gate_x
-        if side == row["near"]:
-            canvas.box("m2", gx0, tracks["g_near"][0], gx1, lower.gate[3])
-        else:
-            canvas.box("m1", centre - 0.3, tracks["g_far"][0] + 0.2, centre + 0.3, lower.gate[3])
-            canvas.via("m1", (centre - 0.3, tracks["g_far"][0] + 0.2, centre + 0.3, tracks["g_far"][1] - 0.2))
+    def plan(self):
+        kit = self.kit
+        cc, cg = self.stage["XCcp"], self.stage["XCgp"]
+        m1, m3 = self.stage["XM1"], self.stage["XM3"]
+        self.f = m1.size("w") / m1.ng
+        if abs(m3.size("w") / m3.ng - self.f) > 1e-6:
+            raise SystemExit("M1 and M3 need equal fingers, as they share rows")
+        self.n1, self.n3 = m1.ng * m1.m // ROWS, m3.ng * m3.m // ROWS
+        if self.n1 * ROWS != m1.ng * m1.m or self.n3 * ROWS != m3.ng * m3.m:
+            raise SystemExit(f"M1 and M3 fingers do not split into {ROWS} rows")
+        w1 = kit.width("nmos", w=self.n1 * self.f, l=m1.size("l"), ng=str(self.n1))
+        w3 = kit.width("nmosHV", w=self.n3 * self.f, l=m3.size("l"), ng=str(self.n3))
+        self.pitch = cc.size("w") + PLATE_GAP
+        a = {"gp": (2.5, 4.5), "m1": (6.0, 6.0 + w1)}
+        a["m3"] = (snap(a["m1"][1] + GAP), snap(a["m1"][1] + GAP) + w3)
+        a["dp"] = (a["m3"][1] + 2.0, a["m3"][1] + 12.0)
+        a["cc"] = (1.5, 1.5 + self.pitch + cc.size("w"))
+        a["cgp"] = (a["cc"][1] + 2.0, a["cc"][1] + 5.0)
+        a["cg"] = (a["cgp"][1] + 2.5, a["cgp"][1] + 2.5 + cg.size("w"))
+        lane = a["cg"][1] + 2.5
+        a["lanes"] = {"EN_B": (lane, lane + 1.5), "VG_CAS": (lane + 3.0, lane + 4.5), "VG_AB": (lane + 6.0, lane + 7.5)}
+        a["ring"] = (lane + 9.5, lane + 9.5 + RING)
+        self.a = a
 
-        # M3 gate to its track
-        gx0, gx1 = upper.gate_x
-        if side == row["near"]:
-            canvas.box("m2", gx0, upper.gate[1], gx1, tracks["cg_near"][1])
-        else:
-            canvas.box("m1", centre - 0.3, upper.gate[1], centre + 0.3, tracks["cg_far"][1] - 0.2)
-            canvas.via("m1", (centre - 0.3, tracks["cg_far"][0] + 0.2, centre + 0.3, tracks["cg_far"][1] - 0.2))
+    def lane(self, side, name, y0, y1):
+        """A bias lane on Metal4 from its wire at the bottom to height y1."""
+        a0, a1 = self.a["lanes"][name]
+        self.box("m4", side, a0, y0, a1, y1)
 
-        # M1 drain to M3 source, tapped onto its side's Metal4 track
-        link = (lower.straps["drain"][0], lower.straps["drain"][1], lower.straps["drain"][2], upper.straps["source"][3])
-        canvas.box("m2", *link)
-        y0, y1 = tracks["x"][side]
-        canvas.stack((link[0], y0, link[2], y1), "m2", "m4")
+    # bottom: the bias wires under the ring, then the class-AB caps either side of the three cross-gate caps
 
-        # substrate ties beside M1, under the vss strap
-        source = row["source"]
-        tie, tie_boxes = self.kit.cell("ptap1", w=1.0, l=snap(source[1] - source[0]))
-        for offset in (-(width1 / 2 + 2.0), width1 / 2 + 1.0):
-            canvas.place(tie, centre + offset, source[0])
-            metal = tie_boxes[(8, 0)][0]
-            canvas.via("m1", (centre + offset + metal[0], source[0] + metal[1], centre + offset + metal[2], source[0] + metal[3]))
+    def draw_bottom(self):
+        canvas, a = self.canvas, self.a
+        cab, cd = self.stage["XCab"], self.stage["XCgd"]
+        self.wires = {"EN_B": (1.0, 3.0), "VG_CAS": (4.5, 6.5), "VG_AB": (8.0, 10.0)}
+        reach = a["lanes"]["VG_AB"][1]
+        for name, (y0, y1) in self.wires.items():
+            canvas.box("m3", -reach, y0, reach, y1)
+            canvas.label(name, "m3", 0.0, (y0 + y1) / 2)
+            for side in (-1, 1):
+                self.stack(side, a["lanes"][name][0], y0, a["lanes"][name][1], y1, "m3", "m4")
+        y0 = 12.5
+        self.cd_plates = [self.cap(cd, k * self.pitch - cd.size("w") / 2, y0) for k in (-1, 0, 1)]
+        top = y0 + max(cab.size("l"), cd.size("l"))
+        group = self.cd_plates
+        canvas.box("m5", group[0][0] - 0.6, y0 - 0.6, group[-1][2] + 0.6, top + 0.6)
+        self.cd_pads = [self.top_plate(plate) for plate in group]
 
-        # M3 drain up to the TopMetal tracks
-        strap = upper.straps["drain"]
-        drain = {"via1": upper.cuts["drain"], **canvas.stack(strap, "m2", "tm1")}
-        if side == row["on_tm2"]:
-            drain["tv2"] = canvas.via("tm1", strap)
-        else:
-            canvas.box("tm1", strap[0], strap[1], strap[2], row["strip1"][1])
-        row.setdefault("drain_cuts", {})[side] = drain
-        row["source_cuts"] = {"via1": lower.cuts["source"]}
-        row["stripes"] = (len(upper.stripes[1::2]), len(lower.stripes[0::2]))
-        row["stripe_width"] = (upper.stripe_width, lower.stripe_width)
-        return lower, upper
-
-    # input, cascode gate, cross-gate and class-AB caps
-    # columns from the centre out: C holds the cross-gate caps (left) and class-AB caps (right), B the cascode
-    # gate caps with the input caps that A cannot hold above them, and A the input caps
-
-    def draw_caps(self, y_base):
-        cc, cg, cd, cab = (self.stage[name] for name in ("XCcp", "XCgp", "XCgd", "XCab"))
-        slot = max(device.size("w") for device in (cc, cg, cd, cab))
-        levels = max(math.ceil((cc.m + cg.m) / 2), cd.m, cab.m)
-        outer = min(cc.m, levels)
-        if cg.m + cc.m - outer > levels:
-            raise SystemExit("the input and cascode gate caps do not fit their two columns")
-        x_c = 1.25
-        x_b = x_c + slot + 7.2
-        x_a = x_b + slot + 5.2
-        pitch = slot + 2.5
-        self.band_half = x_a + slot + 0.6
-
-        def place(device, side, edge, level, outward=False):
-            w = device.size("w")
-            a = edge + slot - w if outward else edge
-            return self.cap(device, side * a - (w if side < 0 else 0), y_base + 0.6 + level * pitch)
-
-        plates = {}
+        # class-AB caps: VG_AB's pad down to its wire, the VSS plate down to the ring
         for side in (-1, 1):
-            plates[side, "c"] = [place(cc, side, x_a, k) for k in range(outer)]
-            plates[side, "g"] = [place(cg, side, x_b, k) for k in range(cg.m)]
-            plates[side, "spill"] = [place(cc, side, x_b, cg.m + k) for k in range(cc.m - outer)]
-        plates["gd"] = [place(cd, -1, x_c, k) for k in range(cd.m)]
-        plates["ab"] = [place(cab, 1, x_c, k, outward=True) for k in range(cab.m)]
-        self.cap_top = max(p[3] for group in plates.values() for p in group) + 0.6
+            mim = self.cap(cab, self.left(side, abs(group[0][0]) + 4.0, cab.size("w")), y0)
+            canvas.box("m5", mim[0] - 0.6, y0 - 0.6, mim[2] + 0.6, mim[3] + 0.6)
+            canvas.box("m5", mim[0] + 5.0, 0.0, mim[0] + 15.0, y0)
+            canvas.stack((mim[0] + 5.0, 0.0, mim[0] + 15.0, RING), "m5", "tm1")
+            pad = self.top_plate(mim)
+            wire = self.wires["VG_AB"]
+            cx = (pad[0] + pad[2]) / 2
+            canvas.stack((cx - 3.0, wire[0], cx + 3.0, wire[1]), "m3", "tm2")
+            canvas.box("tm2", cx - 3.0, wire[0], cx + 3.0, pad[1] + 2.0)
+        return top
 
-        # bottom plates: one Metal5 sheet a group, the spilled input caps bridged to their column
-        for group in filter(None, plates.values()):
-            self.canvas.box("m5", min(p[0] for p in group) - 0.6, min(p[1] for p in group) - 0.6,
-                            max(p[2] for p in group) + 0.6, max(p[3] for p in group) + 0.6)
+    # input caps, two columns and two rows a side with the gate on the top plate, and the cascode gate caps
+    # outside them
+
+    def draw_caps(self, y0):
+        canvas, a = self.canvas, self.a
+        cc, cg = self.stage["XCcp"], self.stage["XCgp"]
+        self.cc_pads, self.cg_pads = {}, {}
         for side in (-1, 1):
-            for plate in plates[side, "spill"]:
-                level = next(p for p in plates[side, "c"] if abs(p[1] - plate[1]) < 0.01)
-                self.canvas.box("m5", min(plate[0], level[0]), plate[1] - 0.6, max(plate[2], level[2]), plate[3] + 0.6)
+            plates = [[self.cap(cc, self.left(side, a["cc"][0] + column * self.pitch, cc.size("w")), y0 + row * self.pitch)
+                       for row in range(2)] for column in range(2)]
+            top = plates[0][1][3]
+            for column in plates:
+                canvas.box("m5", column[0][0] - 0.6, column[0][1] - 0.6, column[0][2] + 0.6, column[1][3] + 0.6)
+            middle = (plates[0][0][3] + plates[0][1][1]) / 2
+            inner, outer = plates[0][0], plates[1][0]
+            canvas.box("m5", min(inner[2], outer[2]) - 5.0, middle - 2.0, max(inner[0], outer[0]) + 5.0, middle + 2.0)
+            canvas.label("INP" if side < 0 else "INN", "m5", (inner[0] + inner[2]) / 2, middle)
 
-        # vss strips in the B-C gaps
-        # the left strip keeps 1 um off the cross-gate plates, whose bottom plate is CGN
-        g_top = max(p[3] for p in plates[1, "g"]) + 0.6
-        for side in (-1, 1):
-            inner = x_c + slot + (1.6 if side < 0 else 0.0)
-            self.box("m5", side, inner, y_base, x_b, g_top)
-            self.box("tm1", side, x_c + slot + 1.8, y_base, x_b - 1.8, self.cap_top)
-            self.canvas.cuts("tv1", *hbox(side * (x_c + slot + 2.2), side * (x_b - 2.2), y_base + 0.4, g_top - 0.4))
-        self.vss_strip = (x_c + slot + 1.8, x_b - 1.8)
+            # gate pads: the inner column's pad sits under the gate spine
+            pads = [[self.top_plate(plate, centre=side * (a["gp"][0] + 8.0) if k == 0 else None) for plate in column]
+                    for k, column in enumerate(plates)]
+            for column in pads:
+                canvas.box("tm2", column[0][0], column[0][1], column[1][2], column[1][3])
+            canvas.box("tm2", min(pads[0][1][0], pads[1][1][0]), top - 16.0, max(pads[0][1][2], pads[1][1][2]), top - 2.0)
+            self.cc_pads[side] = pads[0][1]
 
-        # top plates on TopMetal2
-        pads = {}
-        for side in (-1, 1):
-            column = [self.top_plate(p)[0] for p in plates[side, "c"]]
-            spine = (min(p[0] for p in column), column[0][1], max(p[2] for p in column), column[-1][3])
-            self.canvas.box("tm2", *spine)
-            for plate in plates[side, "spill"]:
-                pad, _ = self.top_plate(plate, side * (x_b + slot - 10.6))
-                self.canvas.box("tm2", min(pad[0], spine[0]), pad[1], max(pad[2], spine[2]), pad[1] + 16.0)
-            pads[side, "c"] = spine
-
-            # cascode gate pads sit on the inner side of B, so their riser passes the spilled caps' pads
-            column = [self.top_plate(p, side * (x_b + 11.0))[0] for p in plates[side, "g"]]
-            pads[side, "g"] = (min(p[0] for p in column), column[0][1], max(p[2] for p in column), column[-1][3])
-            self.canvas.box("tm2", *pads[side, "g"])
-        for name in ("gd", "ab"):
-            column = [self.top_plate(p)[0] for p in plates[name]]
-            pads[name] = (min(p[0] for p in column), column[0][1], max(p[2] for p in column), column[-1][3])
-            self.canvas.box("tm2", *pads[name])
-
-        # cross-gate top plates (CGP) over to the left cascode gate pads
-        spine = pads[-1, "g"]
-        self.canvas.box("tm2", spine[0], pads["gd"][1], pads["gd"][2], pads["gd"][1] + 16.0)
-        self.cg_riser = x_b + 6.0
-        self.gd_riser = (x_c + 4.0, x_c + 20.0)
-        self.cap_pads = pads
-        self.plates = plates
+            # cascode gate caps, their pads next to the spine, their VSS plates out to the ring
+            column = [self.cap(cg, self.left(side, a["cg"][0], cg.size("w")), y0 + row * self.pitch) for row in range(2)]
+            sheet = (column[0][0] - 0.6, column[0][1] - 0.6, column[0][2] + 0.6, column[1][3] + 0.6)
+            canvas.box("m5", *sheet)
+            self.box("m5", side, a["cg"][1], y0 + 10.0, a["ring"][1], y0 + 20.0)
+            self.stack(side, a["ring"][0], y0 + 10.0, a["ring"][1], y0 + 20.0, "m5", "tm1")
+            pads = [self.top_plate(plate, centre=side * (a["cg"][0] + 12.0)) for plate in column]
+            canvas.box("tm2", pads[0][0], pads[0][1], pads[1][2], pads[1][3])
+            self.cg_pads[side] = pads[1]
+        self.cap_top = y0 + self.pitch + cc.size("l")
         return self.cap_top
 
-    # gate feeds, class-AB resistors and cascode pull-downs between the caps and the rows
+    def draw_feeds(self, side, y):
+        """The cascode gate's feed resistor and pull-down switch, beside its spine in the channel."""
+        canvas, a = self.canvas, self.a
+        rg, ms = self.stage["XRgp"], self.stage["XMsp"]
+        lanes = a["lanes"]
+        self.lane(side, "EN_B", 0.0, y + 20.0)
+        self.lane(side, "VG_CAS", 0.0, y + 8.0)
 
-    def plan_feeds(self, y_base):
-        ms, rg, rb = self.stage["XMsp"], self.stage["XRgp"], self.stage["XRbp"]
-        y_dev = y_base + 8.5
-        tops = [y_dev + ms.size("w") / ms.ng + 0.9, y_dev + rg.size("l") + 0.5, y_dev + rb.size("l") + 0.5]
-        yw = max(tops) + 1.0
-        xs = sum(self.vss_strip) / 2
-        self.feed = {
-            "wire_cg": (y_base + 2.5, y_base + 6.5), "y_dev": y_dev, "xs": xs, "xr": xs + 8.4, "xb": xs + 16.4,
-            "wires": {"VG_AB": (yw, yw + 0.8), "VG_CAS": (yw + 1.6, yw + 2.4), "EN_B": (yw + 3.2, yw + 4.0)},
-        }
-        return yw + 5.0
+        # feed resistor: cascode gate end in to the spine, VG_CAS end out to its lane
+        x = self.left(side, a["cg"][0] + 4.0, rg.size("w"))
+        low, high = self.resistor("rppd", rg, x, y)
+        for head, target in ((high, a["cgp"]), (low, lanes["VG_CAS"])):
+            canvas.via("m1", head)
+            canvas.box("m2", *head)
+            reach = abs((head[0] + head[2]) / 2)
+            self.box("m2", side, min(reach, target[0]), head[1], max(reach, target[1]), head[3])
+            self.stack(side, target[0], head[1] - 0.3, target[1], head[3] + 0.3, "m2", "m4")
 
-    def draw_feeds(self):
-        canvas, trunk = self.canvas, self.trunk
-        ms, rg, rb = self.stage["XMsp"], self.stage["XRgp"], self.stage["XRbp"]
-        wire_cg, y_dev, wires = self.feed["wire_cg"], self.feed["y_dev"], self.feed["wires"]
-        xs, xr, xb = self.feed["xs"], self.feed["xr"], self.feed["xb"]
-        rg_cell, rg_boxes = self.kit.cell("rppd", w=rg.size("w"), l=rg.size("l"))
-        rb_cell, rb_boxes = self.kit.cell("rppd", w=rb.size("w"), l=rb.size("l"))
-        heads = lambda boxes: sorted(boxes[(8, 0)], key=lambda b: b[1])
-        xg = self.cg_riser
-        reach = {"VG_AB": xb + rb.size("w"), "VG_CAS": xr + rg.size("w"), "EN_B": xs + 1.5}
-        for name, (y0, y1) in wires.items():
-            canvas.box("m3", -reach[name], y0, reach[name], y1)
-            canvas.label(name, "m3", 0, (y0 + y1) / 2)
+        # pull-down: drain in to the spine, gate out to EN_B, source out to the ring, with its own substrate tie
+        width = self.kit.width("nmosHV", w=ms.size("w"), l=ms.size("l"), ng=str(ms.ng))
+        yd = y + 12.0
+        x = self.left(side, a["cg"][0] + 12.0, width)
+        switch = Mos(canvas, self.kit, "sg13_hv_nmos", ms.size("w"), ms.size("l"), ms.ng, x, yd, gate="top")
+        d, s, g = switch.straps["drain"], switch.straps["source"], switch.gate
+        for strap, target, upper in ((d, a["cgp"], "m4"), (s, a["ring"], "tm1"), (g, lanes["EN_B"], "m4")):
+            inner = abs(strap[2] if side < 0 else strap[0])
+            outer = abs(strap[0] if side < 0 else strap[2])
+            self.box("m2", side, min(inner, target[0]), strap[1], max(outer, target[1]), strap[3])
+            self.stack(side, target[0], strap[1] - 0.3, target[1], strap[3] + 0.3, "m2", upper)
+        tie, boxes = self.kit.cell("ptap1", w=2.0, l=1.0)
+        tx = self.left(side, a["cg"][0] + 12.0 + width + 1.5, 2.0)
+        canvas.place(tie, tx, yd - 3.0)
+        metal = boxes[(8, 0)][0]
+        pad = (tx + metal[0], yd - 3.0 + metal[1], tx + metal[2], yd - 3.0 + metal[3])
+        canvas.via("m1", pad)
+        self.box("m2", side, abs(pad[0] if side > 0 else pad[2]), pad[1], a["ring"][1], pad[3])
+        self.stack(side, a["ring"][0], pad[1] - 0.3, a["ring"][1], pad[3] + 0.3, "m2", "tm1")
 
-        # cascode gate wires; the right one runs over to the cross-gate caps' bottom plates (CGN)
-        riser = self.gd_riser
-        self.box("m5", -1, xs - 1.5, wire_cg[0], trunk["cg"][1], wire_cg[1])
-        self.box("m5", 1, -riser[1], wire_cg[0], trunk["cg"][1], wire_cg[1])
-        top = max(p[3] for p in self.plates["gd"])
-        self.box("m5", -1, riser[0], top, riser[1], wire_cg[1])
+    # channel between the caps and the stage: VG_AB with Rb, the stabiliser's Cf and rsil, and the spines
 
+    def draw_channel(self, y0):
+        canvas, a = self.canvas, self.a
+        rb, rf, cf = self.stage["XRbp"], self.stage["XRfp"], self.stage["XCfp"]
+        lane = (y0 + 1.0, y0 + 3.0)
+        segments = 22
+        length = snap(rf.size("l") / segments)
+        pitch = rf.size("w") + 1.5
+        if a["m1"][0] + 24.0 + segments * pitch > a["dp"][1]:
+            raise SystemExit("the stabiliser's rsil does not fit under the stage")
+        top = y0 + 5.0 + length + 4.0
+        self.rf_top = top
         for side in (-1, 1):
-            # cascode gate wire down to its cap pads
-            self.stack(side, xg - 3, wire_cg[0], xg + 3, wire_cg[1], "m5", "tm2")
-            self.box("tm2", side, xg - 3, self.cap_pads[(side, "g")][3] - 1.0, xg + 3, wire_cg[1])
+            # VG_AB from Rb out and down its lane
+            self.box("m3", side, a["m1"][0], lane[0], a["lanes"]["VG_AB"][1], lane[1])
+            self.lane(side, "VG_AB", 0.0, lane[1])
+            self.stack(side, a["lanes"]["VG_AB"][0], lane[0], a["lanes"]["VG_AB"][1], lane[1], "m3", "m4")
 
-            # pull-down switch: drain down to the wire, source up to the vss strip
-            x = side * xs
-            width = ms.size("w")
-            _, boxes = self.kit.cell("nmosHV", w=width, l=ms.size("l"), ng=str(ms.ng))
-            span = max(b[2] for b in boxes[(1, 0)])
-            switch = Mos(canvas, self.kit, "sg13_hv_nmos", width, ms.size("l"), ms.ng, x - span / 2, y_dev,
-                         gate="top", source="top")
-            d = switch.straps["drain"]
-            canvas.box("m2", d[0], wire_cg[0], d[2], d[3])
-            canvas.stack((d[0], wire_cg[0], d[2], wire_cg[1]), "m2", "m5")
-            canvas.stack(switch.straps["source"], "m2", "tm1")
-            canvas.box("m2", switch.gate[0], switch.gate[1], switch.gate[2], wires["EN_B"][1])
-            canvas.via("m2", (switch.gate[0], wires["EN_B"][0], switch.gate[2], wires["EN_B"][1]))
-
-            # cascode gate feed resistor
-            x = side * xr - (rg.size("w") if side < 0 else 0)
-            canvas.place(rg_cell, x, y_dev)
-            low, high = heads(rg_boxes)
-            low = (x + low[0], y_dev + low[1], x + low[2], y_dev + low[3])
-            high = (x + high[0], y_dev + high[1], x + high[2], y_dev + high[3])
+            # Rb: upper head to the gate spine, lower head down to VG_AB
+            x = self.left(side, a["m1"][0], rb.size("w"))
+            low, high = self.resistor("rppd", rb, x, lane[1] + 1.5)
             canvas.via("m1", low)
-            canvas.box("m2", low[0], wire_cg[0], low[2], low[3])
-            canvas.stack((low[0], wire_cg[0], low[2], wire_cg[1]), "m2", "m5")
+            canvas.box("m2", low[0], lane[0], low[2], low[3])
+            canvas.via("m2", (low[0], lane[0], low[2], lane[1]))
             canvas.via("m1", high)
-            canvas.box("m2", high[0], high[1], high[2], wires["VG_CAS"][1])
-            canvas.via("m2", (high[0], wires["VG_CAS"][0], high[2], wires["VG_CAS"][1]))
+            canvas.box("m2", *high)
+            self.box("m2", side, a["gp"][0], high[1], a["m1"][0] + 1.0, high[3])
+            self.stack(side, a["gp"][0], high[1] - 0.2, a["gp"][1], high[3] + 0.2, "m2", "m3")
 
-            # class-AB bias resistor: one head to the gate trunk, the other to VG_AB
-            x = side * xb - (rb.size("w") if side < 0 else 0)
-            canvas.place(rb_cell, x, y_dev)
-            low, high = heads(rb_boxes)
-            low = (x + low[0], y_dev + low[1], x + low[2], y_dev + low[3])
-            high = (x + high[0], y_dev + high[1], x + high[2], y_dev + high[3])
-            canvas.via("m1", low)
-            canvas.box("m2", *hbox(side * trunk["g"][1], low[2] if side < 0 else low[0], low[1], low[3]))
-            canvas.box("m2", low[0], low[1], low[2], low[3])
-            self.stack(side, trunk["g"][0], low[1] - 0.6, trunk["g"][1], low[3] + 0.6, "m2", "m5")
-            canvas.via("m1", high)
-            canvas.box("m2", high[0], high[1], high[2], wires["VG_AB"][1])
-            canvas.via("m2", (high[0], wires["VG_AB"][0], high[2], wires["VG_AB"][1]))
+            # Cf above Rb, its bottom plate on the gate spine, its top plate to the rsil's far end
+            mim = self.cap(cf, self.left(side, a["m1"][0] + 1.0, cf.size("w")), high[3] + 3.0)
+            self.box("m5", side, a["gp"][0], mim[1] - 0.6, a["m1"][0] + 1.0 + cf.size("w") + 0.6, mim[3] + 0.6)
+            self.stack(side, a["gp"][0], mim[1] - 0.6, a["gp"][1], mim[3] + 0.6, "m3", "m5")
+            cf_pad = self.top_plate(mim)
 
-            # vss strip from the cap gap up to row 0
-            self.box("tm1", side, self.vss_strip[0], self.cap_top, self.vss_strip[1], self.rows[0]["source"][1])
+            # rsil: segments chained at alternate ends; an even count puts both free ends at the top
+            start = a["m1"][0] + 24.0
+            ends = []
+            for k in range(segments):
+                x = self.left(side, start + k * pitch, rf.size("w"))
+                ends.append(self.resistor("rsil", rf, x, y0 + 5.0, length))
+            for k in range(segments - 1):
+                end = 0 if k % 2 == 0 else 1
+                one, two = ends[k][end], ends[k + 1][end]
+                canvas.box("m1", min(one[0], two[0]), one[1], max(one[2], two[2]), one[3])
+            far, near = ends[0][1], ends[-1][1]
+            for head in (far, near):
+                canvas.box("m1", head[0], head[1], head[2], head[3] + 1.2)
+                canvas.stack((head[0], head[3] + 0.2, head[2], head[3] + 2.6), "m1", "tm2")
+            canvas.box("tm2", min(cf_pad[0], far[0]), far[3] + 0.2, max(cf_pad[2], far[2]), far[3] + 2.6)
+            canvas.box("tm2", *hbox(cf_pad[0], cf_pad[2], cf_pad[1], far[3] + 2.6))
+            self.box("tm2", side, a["dp"][0], near[3] + 0.2, abs(near[0] if side < 0 else near[2]), near[3] + 2.6)
+            self.box("tm2", side, a["dp"][0], near[3] + 0.2, a["dp"][1], top)
 
-        # VG_AB down to the class-AB caps
-        spine = self.cap_pads["ab"]
-        middle = (spine[0] + spine[2]) / 2
-        pad = (middle - 3.0, wires["VG_AB"][0] - 1.2, middle + 3.0, wires["VG_AB"][1])
-        canvas.stack(pad, "m3", "tm2")
-        canvas.box("tm2", middle - 3.0, spine[3] - 1.0, middle + 3.0, pad[3])
+            # spines through the channel: GP down to the input caps' pad, the cascode gate down past its caps to
+            # the cross-gate group, which takes CGP on its top plates and CGN on its bottom plate
+            self.box("m3", side, a["gp"][0], y0 - 1.0, a["gp"][1], top)
+            self.stack(side, a["gp"][0], y0 - 1.0, a["gp"][1], y0 + 1.0, "m3", "tm2")
+            self.box("tm2", side, a["gp"][0], self.cc_pads[side][3] - 2.0, a["gp"][1], y0 + 1.0)
+            self.box("m4", side, a["cgp"][0], self.row_gap[0], a["cgp"][1], top)
+            self.stack(side, a["cgp"][0], y0 - 1.0, a["cgp"][1], y0 + 1.0, "m4", "tm2")
+            pad = self.cg_pads[side]
+            self.box("tm2", side, a["cgp"][0], pad[3] - 2.0, abs(pad[0] if side > 0 else pad[2]), y0 + 1.0)
+            self.draw_feeds(side, y0 + 6.0)
+            if side < 0:
+                self.stack(side, a["cgp"][0], self.row_gap[0], a["cgp"][1], self.row_gap[1], "m4", "tm2")
+                pad = self.cd_pads[0]
+                self.box("tm2", side, abs(pad[0]) - 8.0, self.row_gap[0], a["cgp"][1], self.row_gap[1])
+                canvas.box("tm2", pad[0], pad[3] - 2.0, pad[0] + 8.0, self.row_gap[1])
+                canvas.box("tm2", self.cd_pads[0][0], pad[3] - 16.0, self.cd_pads[-1][2], pad[3] - 2.0)
+            else:
+                self.stack(side, a["cgp"][0], self.row_gap[0], a["cgp"][1], self.row_gap[1], "m4", "m5")
+                plate = self.cd_plates[-1]
+                canvas.box("m5", plate[2] - 2.0, plate[3], side * a["cgp"][1], self.row_gap[1])
+        return top
+
+    # power stage: ten rows a side, M1 (inner) beside M3 (outer) in each row
+    # even rows have their gates below and XP above, odd rows the mirror, so each pair shares a gate strap and XP
+    # faces XP across a substrate tie; M1's VSS and M3's DP lie next to the gates
+
+    def draw_stage(self, y0):
+        canvas, kit, a, f = self.canvas, self.kit, self.a, self.f
+        m1, m3 = self.stage["XM1"], self.stage["XM3"]
+        w1, w3 = a["m1"][1] - a["m1"][0], a["m3"][1] - a["m3"][0]
+        bases, y = [], y0 + 1.5
+        for r in range(ROWS):
+            bases.append(y)
+            y += f + (0.45 + TIE + 0.45 if r % 2 == 0 else 1.06)
+        top = bases[-1] + f + 1.5
+        ties = {k: kit.cell("ptap1", w=snap(width), l=TIE) for k, width in ((1, w1), (3, w3))}
+        self.drain_groups = []
+        for side in (-1, 1):
+            rows = []
+            for r, yb in enumerate(bases):
+                near = "bottom" if r % 2 == 0 else "top"
+                far = "top" if near == "bottom" else "bottom"
+                # a shared gate bar is drawn once, by the lower row of its pair
+                gate = near if r in (0, ROWS - 1) or r % 2 == 1 else None
+                lower = Mos(canvas, kit, "sg13_lv_nmos", self.n1 * f, m1.size("l"), self.n1, self.left(side, a["m1"][0], w1),
+                            yb, gate=gate, source=near, gap=GAP_XP)
+                upper = Mos(canvas, kit, "sg13_hv_nmos", self.n3 * f, m3.size("l"), self.n3, self.left(side, a["m3"][0], w3),
+                            yb, gate=gate, source=far, gap=GAP_XP, stripe=STRIPE_XP)
+                rows.append((yb, lower, upper))
+
+                # M1's VSS up to TopMetal1 and M3's DP up to Metal3, each over its own part of the fingers
+                canvas.stack(lower.straps["source"], "m2", "tm1")
+                canvas.stack(upper.straps["drain"], "m2", "m3")
+                if gate is None:
+                    continue
+
+                # gate straps: GP in to its spine, CGP out under the drain trunk to its spine
+                g = lower.gate
+                self.box("m2", side, a["gp"][0], g[1], a["m1"][0] + 0.5, g[3])
+                self.stack(side, a["gp"][0], g[1], a["gp"][1], g[3], "m2", "m3")
+                g = upper.gate
+                self.box("m2", side, a["m3"][1] - 0.5, g[1], a["cgp"][1], g[3])
+                self.stack(side, a["cgp"][0], g[1], a["cgp"][1], g[3], "m2", "m4")
+
+            # XP: the facing parts of each even and odd row joined across their tie on Metal2 to Metal4, and through
+            # the gap to the cascodes
+            for r in range(0, ROWS, 2):
+                (y_low, low1, _), (y_high, high1, _) = rows[r], rows[r + 1]
+                band = (low1.regions["drain"][0], high1.regions["drain"][1])
+                for layer in ("m2", "m3", "m4"):
+                    self.box(layer, side, a["m1"][0] + 0.2, band[0], a["m3"][1] - 0.2, band[1])
+                self.stack(side, a["m1"][0] + 0.2, band[0], a["m1"][1] - 0.2, band[1], "m2", "m4")
+                self.stack(side, a["m3"][0] + 0.2, band[0], a["m3"][1] - 0.2, band[1], "m2", "m4")
+                ty = y_low + f + 0.45
+                for k, (start, width) in ((1, (a["m1"][0], w1)), (3, (a["m3"][0], w3))):
+                    canvas.place(ties[k][0], self.left(side, start, snap(width)), ty)
+                metal = ties[1][1][(8, 0)][0]
+                line = (ty + metal[1], ty + metal[3])
+                self.box("m1", side, a["m1"][0] + 0.2, line[0], a["m3"][1] - 0.2, line[1])
+                # the ties reach VSS through M1's own source stripes
+                for cx in low1.stripes[0::2]:
+                    canvas.box("m1", cx - 0.08, y_low + f - 0.1, cx + 0.08, line[0] + 0.1)
+                for cx in high1.stripes[0::2]:
+                    canvas.box("m1", cx - 0.08, line[1] - 0.1, cx + 0.08, y_high + 0.1)
+            span = (rows[0][1].regions["drain"][0], rows[-1][1].regions["drain"][1])
+            self.stack(side, a["m1"][1] + 0.8, span[0], a["m3"][0] - 0.8, span[1], "m2", "m4")
+
+            # VSS of M1 on TopMetal1, DP of each pair of M3 rows on TopMetal1 and TopMetal2 out to the drain trunk
+            groups = [[0]] + [[r, r + 1] for r in range(1, ROWS - 1, 2)] + [[ROWS - 1]]
+            for group in groups:
+                strip = (rows[group[0]][2].regions["drain"][0], rows[group[-1]][2].regions["drain"][1])
+                # a lone row's strip reaches over its gate bar, as TopMetal2 must be 2 um wide
+                if group == [0]:
+                    strip = (strip[0] - 0.5, strip[1])
+                elif group == [ROWS - 1]:
+                    strip = (strip[0], strip[1] + 0.5)
+                self.stack(side, a["m3"][0] + 0.2, strip[0], a["m3"][1] - 0.2, strip[1], "m3", "tm2")
+                self.box("tm1", side, a["m3"][0] + 0.2, strip[0], a["dp"][1], strip[1])
+                self.box("tm2", side, a["m3"][0] + 0.2, strip[0], a["dp"][1], strip[1])
+                canvas.cuts("tv2", *hbox(side * (a["dp"][0] + 0.5), side * (a["dp"][1] - 0.5), strip[0] + 0.5, strip[1] - 0.5))
+                if side < 0:
+                    self.drain_groups.append(strip)
+            self.box("tm1", side, 0.9, bases[0] - 1.0, a["m1"][1] + 0.5, top + 1.0)
+            self.box("tgo", side, a["m3"][0] - 0.27, bases[0] - 1.2, a["m3"][1] + 0.27, bases[-1] + f + 1.2)
+            self.box("m3", side, a["gp"][0], y0, a["gp"][1], bases[-1] + f + 1.0)
+            self.box("m4", side, a["cgp"][0], y0, a["cgp"][1], bases[-1] + f + 1.0)
+            self.box("tm2", side, a["dp"][0], y0, a["dp"][1], top)
+        self.rows = bases
+
+        # VSS across the centre line on TopMetal2 strips, narrow enough to need no slits, and a TopMetal1 band
+        # above the stage out to the ring
+        y = bases[0]
+        while y + 8.0 < top:
+            canvas.box("tm2", -a["m1"][1] + 0.2, y, a["m1"][1] - 0.2, y + 8.0)
+            for side in (-1, 1):
+                self.canvas.cuts("tv2", *hbox(side * 1.4, side * (a["m1"][1] - 0.7), y + 0.5, y + 7.5))
+            y += 14.0
+        self.vss_band = (top + 1.0, top + 7.0)
+        canvas.box("tm1", -a["ring"][1], self.vss_band[0], a["ring"][1], self.vss_band[1])
+        return self.vss_band[1]
 
     # bank switches: the copies in columns, with a bus beside every column
 
-    def switch(self, device, centre, y0, columns):
+    def switch(self, device, y0, columns, centre=0.0):
         """Column k sends its sources to bus k and its drains to bus k + 1, mirrored in every odd column, so the
         even buses are the first terminal and the odd buses the other. Returns the block's geometry."""
         canvas = self.canvas
         w, l, ng = device.size("w"), device.size("l"), device.ng
         finger = w / ng
-        widest = max(b[2] for b in self.kit.cell("nmosHV", w=w, l=l, ng=str(ng))[1][(1, 0)])
-        pitch = self.switch_pitch(device)
+        widest = self.kit.width("nmosHV", w=w, l=l, ng=str(ng))
+        pitch = snap(widest + 7.0)
         counts = [device.m // columns + (k < device.m % columns) for k in range(columns)]
         middles = [snap(centre + (k - (columns - 1) / 2) * pitch) for k in range(columns)]
         buses = [(snap(centre + (j - columns / 2) * pitch) - 2.5, snap(centre + (j - columns / 2) * pitch) + 2.5)
                  for j in range(columns + 1)]
         step = finger + 2.36
-        first = y0 + 0.3 + 0.78 + 0.45
+        first = y0 + 0.3 + TIE + 0.45
         top = first + (max(counts) - 1) * step + finger + 1.15
 
         # a substrate tie under every device keeps all of it within LU.b's 20 um of a tie
-        tie, tie_boxes = self.kit.cell("ptap1", w=snap(widest + 1.6), l=0.78)
+        tie, tie_boxes = self.kit.cell("ptap1", w=snap(widest + 1.6), l=TIE)
         tie_metal = tie_boxes[(8, 0)][0]
         ties = []
         for k, (cx, count) in enumerate(zip(middles, counts)):
@@ -648,7 +665,7 @@ class Core:
             outer, inner = ("source", "drain") if k % 2 == 0 else ("drain", "source")
             for r in range(count):
                 y = first + r * step
-                ty = y - 0.45 - 0.78
+                ty = y - 0.45 - TIE
                 canvas.place(tie, cx - widest / 2 - 0.8, ty)
                 column_ties.append((cx - 0.5, ty + tie_metal[1], cx + 0.5, ty + tie_metal[3]))
                 unit = Mos(canvas, self.kit, "sg13_hv_nmos", w, l, ng, cx - widest / 2, y)
@@ -660,11 +677,10 @@ class Core:
                 gates.append(unit.gate)
             canvas.box("m4", cx - 0.6, gates[0][1], cx + 0.6, top + 0.8)
             for side in (-1, 1):
-                canvas.box("m1", cx + side * (widest / 2 + 0.45), column_ties[0][1], cx + side * (widest / 2 + 0.85), column_ties[-1][3])
+                canvas.box("m1", cx + side * (widest / 2 + 0.45), column_ties[0][1], cx + side * (widest / 2 + 0.85),
+                           column_ties[-1][3])
             ties.append(column_ties[0])
-
-        tie_row = ties[0][1], ties[0][3]
-        canvas.box("m1", buses[0][0], tie_row[0], buses[-1][1], tie_row[1])
+        canvas.box("m1", buses[0][0], ties[0][1], buses[-1][1], ties[0][3])
         gate = (middles[0] - 0.6, top + 0.2, middles[-1] + 0.6, top + 0.8)
         canvas.box("m4", *gate)
         canvas.box("tgo", buses[0][0], y0, buses[-1][1], top)
@@ -676,10 +692,6 @@ class Core:
         bands = ((first, first + band), (rows_top - 3.0 - band, rows_top - 3.0))
         return {"buses": buses, "middles": middles, "gate": gate, "top": top + 1.0, "bottom": y0, "ties": ties,
                 "bands": bands}
-
-    def switch_pitch(self, device):
-        widest = max(b[2] for b in self.kit.cell("nmosHV", w=device.size("w"), l=device.size("l"), ng=str(device.ng))[1][(1, 0)])
-        return snap(widest + 7.0)
 
     def draw_buses(self, block, bottom, top, skip=()):
         """Every bus on Metal3 and Metal4 up to the gate joiner, the two outer ones whole on Metal3 to Metal5,
@@ -701,380 +713,221 @@ class Core:
                     lower = "m5" if j in (0, len(buses) - 1) else "m4"
                     canvas.stack((buses[j][0] + 1.3, y0, buses[j][1] - 1.3, y1), lower, metal)
 
-    def rhigh(self, device, x, y, length=None):
-        """An rhigh with its body's lower-left at (x, y); returns its two heads padded for one via each."""
-        cell, boxes = self.kit.cell("rhigh", w=device.size("w"), l=length or device.size("l"))
-        self.canvas.place(cell, x, y)
-        heads = []
-        for b in sorted(boxes[(8, 0)], key=lambda b: b[1]):
-            cx, cy = x + (b[0] + b[2]) / 2, y + (b[1] + b[3]) / 2
-            heads.append(self.canvas.box("m1", cx - 0.3, cy - 0.25, cx + 0.3, cy + 0.25))
-        return heads
+    # bank feeds: each resistor stands above its switch block, its lower head on the switch's net (a bus, or the
+    # gate joiner), its upper head on a mode line; a resistor between two lines taps both
 
-    def draw_primary(self, y_base):
-        canvas, trunk = self.canvas, self.trunk
+    def bank_feeds(self, bank, block, buses, y_r, reach):
+        canvas = self.canvas
+        wires_of = ("REST", "MODE_B", "MODE_I")
+        middle = block["middles"][len(block["middles"]) // 2]
+        places, used, far = {}, collections.Counter(), 0
+        for name, device in bank.items():
+            if device.model not in ("rhigh", "rppd"):
+                continue
+            own = [net for net in device.nodes[:2] if net not in wires_of]
+            if own:
+                offset = {"GATE": 0.0}.get(own[0], -6.0 if own[0] in buses and buses[own[0]][0] < middle else 6.0)
+                places[name] = middle + offset + 3.0 * used[own[0]] * (1 if offset >= 0 else -1)
+                used[own[0]] += 1
+            else:
+                places[name] = middle + (-20.0 if far % 2 == 0 else 20.0)
+                far += 1
+        heads = {name: self.resistor(bank[name].model, bank[name], x - bank[name].size("w") / 2, y_r)
+                 for name, x in places.items()}
+        tallest = max(high[3] for _, high in heads.values())
+        lines = sorted({net for name in heads for net in bank[name].nodes[:2] if net in wires_of}, key=wires_of.index)
+        wires = {net: (tallest + 2.0 + 2.4 * k, tallest + 3.2 + 2.4 * k) for k, net in enumerate(lines)}
+        for net, (w0, w1) in wires.items():
+            span = (middle - 24.0, middle + 24.0) if net == "REST" else (-reach, reach)
+            canvas.box("m3", span[0], w0, span[1], w1)
+        joiner = block["gate"]
+        for name, (low, high) in heads.items():
+            first, second = bank[name].nodes[:2]
+            own = first if first not in wires_of else second if second not in wires_of else None
+            lines_here = [net for net in (first, second) if net in wires_of]
+            if own == "GATE":
+                canvas.via("m1", low)
+                canvas.stack(low, "m2", "m4")
+                canvas.box("m4", low[0], joiner[1], low[2], low[3])
+            elif own:
+                bus = buses[own]
+                canvas.via("m1", low)
+                canvas.box("m2", min(low[0], bus[0]), joiner[3] + 1.0, max(low[2], bus[1]), joiner[3] + 2.0)
+                canvas.box("m2", low[0], joiner[3] + 1.0, low[2], low[3])
+                canvas.via("m2", (bus[0], joiner[3] + 1.0, bus[1], joiner[3] + 2.0))
+                canvas.box("m3", bus[0], block["bands"][1][1], bus[1], joiner[3] + 2.0)
+            else:
+                self.tap(low, sum(wires[lines_here[0]]) / 2, offset=-1.5 if places[name] < middle else 1.5)
+            self.tap(high, sum(wires[lines_here[-1]]) / 2)
+        return wires
+
+    def ground_plates(self, side, y0):
+        """One of the secondary bank's ground-side caps outside the mode lanes, its VSS plate out to the ring;
+        returns the MIM box and its pad."""
+        a, cgnd = self.a, self.secondary["XCgnd"]
+        mim = self.cap(cgnd, self.left(side, self.a_cgnd, cgnd.size("w")), y0)
+        self.canvas.box("m5", mim[0] - 0.6, mim[1] - 0.6, mim[2] + 0.6, mim[3] + 0.6)
+        self.box("m5", side, self.a_cgnd + cgnd.size("w"), y0 + 10.0, a["ring"][1], y0 + 20.0)
+        self.stack(side, a["ring"][0], y0 + 10.0, a["ring"][1], y0 + 20.0, "m5", "tm1")
+        return mim, self.top_plate(mim)
+
+    # primary bank: its switch on the centre line between its caps, its feeds above; two of the secondary bank's
+    # ground-side caps at the sides
+
+    def draw_primary(self, y0):
+        canvas, a = self.canvas, self.a
         bank = self.primary
         cp, sw = bank["XCp"], bank["XMsw"]
-        block = self.switch(sw, 0.0, y_base + 1.0, PRIMARY_COLUMNS)
-        buses, middle = block["buses"], len(block["middles"]) // 2
-        tie = block["ties"][middle]
+        self.lanes_mode = {"MODE_B": (a["dp"][1] + 1.0, a["dp"][1] + 2.5), "MODE_I": (a["dp"][1] + 3.5, a["dp"][1] + 5.0)}
+        self.a_cgnd = a["dp"][1] + 7.0
+        if self.a_cgnd + self.secondary["XCgnd"].size("w") + 1.0 > a["ring"][0]:
+            raise SystemExit("the secondary bank's ground-side caps do not fit inside the ring")
+        block = self.switch(sw, y0, 5)
+        buses = block["buses"]
+        tie = block["ties"][2]
         canvas.stack(tie, "m1", "m5")
-        canvas.box("m5", tie[0], self.rows[-1]["source"][0], tie[2], tie[3])
+        cx = (tie[0] + tie[2]) / 2
+        canvas.box("m5", tie[0], self.vss_band[0], tie[2], tie[3])
+        canvas.stack((cx - 1.0, self.vss_band[0], cx + 1.0, self.vss_band[1]), "m5", "tm1")
+        wires = self.bank_feeds(bank, block, {"SP": buses[2], "SN": buses[3]}, block["top"] + 1.5, a["lanes"]["VG_AB"][1])
 
-        # bias feeds above the switch: SP and SN to REST, the gate to MODE_I
-        y_r = block["top"] + 1.2
-        x0 = block["middles"][middle]
-        feeds = {}
-        for name, x, bus in (("XRsp", x0 - 3.25, buses[middle]), ("XRg", x0 - 0.25, None), ("XRsn", x0 + 2.75, buses[middle + 1])):
-            low, high = self.rhigh(bank[name], x, y_r + 0.5)
-            feeds[name] = high
-            canvas.via("m1", low)
-            if bus:
-                canvas.box("m2", min(bus[0], low[0]), low[1], max(bus[1], low[2]), low[3])
-                canvas.via("m2", (bus[0], low[1], bus[1], low[3]))
-            else:
-                canvas.stack(low, "m2", "m4")
-                canvas.box("m4", x0 - 0.6, block["gate"][1], x0 + 0.6, low[3])
-        head_top = max(b[3] for b in feeds.values())
-        self.draw_buses(block, block["bottom"], y_r + 1.0)
+        # series caps beside the switch: bottom plates on the outer buses, top plates out to the drain trunks
+        for side, bus in ((-1, buses[0]), (1, buses[-1])):
+            inner = abs(bus[0] if side < 0 else bus[1]) + 0.5
+            mim = self.cap(cp, self.left(side, inner, cp.size("w")), y0 + 1.2)
+            canvas.box("m5", mim[0] - 0.6, mim[1] - 0.6, mim[2] + 0.6, mim[3] + 0.6)
+            pad = self.top_plate(mim)
+            self.box("tm2", side, abs(pad[0] if side < 0 else pad[2]) - 2.0, pad[3] - 10.0, a["dp"][1], pad[3])
+        self.draw_buses(block, block["bottom"], block["top"] - 0.5)
+        self.mode_wires = wires
+        self.ground = {side: self.ground_plates(side, y0) for side in (-1, 1)}
+        top = max(wires["MODE_I"][1], y0 + 1.2 + cp.size("l"), y0 + self.secondary["XCgnd"].size("l")) + 2.0
+        return top
 
-        # series caps beside the switch, their bottom plates on the outer buses, top plates out to the drain trunks
-        l = cp.size("l")
-        mim_y = y_base + 1.2
-        inner = buses[-1][1] + 0.5
-        self.cp = {}
-        for side in (-1, 1):
-            x = -(inner + cp.size("w")) if side < 0 else inner
-            mim = self.cap(cp, x, mim_y)
-            pad, _ = self.top_plate(mim)
-            self.cp[side] = (mim, pad)
-            self.box("tm2", side, inner + 0.6, mim[3] - 6.6, trunk["d"][1], mim[3] - 0.6)
-        top = max(head_top, mim_y + l + 0.6)
-        self.primary_feeds = feeds
-        self.primary_wire_top = mim_y + l - 0.6
-        return top, feeds
+    # secondary bank: its switch between the gate hold cap (left) and the output cap (right), its feeds above, and
+    # two more ground-side caps at the sides; SB runs to all four on a TopMetal1 band under the bank
 
-    def draw_divider(self, x0, x1, y):
-        """The rest divider as one serpentine row of rhigh segments between x0 and x1: MODE_I at the left end, REST
-        between the two resistors and MODE_B at the right end. Returns the three taps' heads and the row's top."""
-        canvas = self.canvas
-        pitch = 1.6
-        devices = [self.primary["XRrest_i"], self.primary["XRrest_b"]]
-        room = int((x1 - x0 - 0.9) / pitch) + 1
-        length = DIVIDER_SEGMENT
-        while sum(math.ceil(d.size("l") / length - 1e-6) for d in devices) > room:
-            length += 0.5
-        chain = []
-        for device in devices:
-            count = math.ceil(device.size("l") / length - 1e-6)
-            chain += [(device, snap(device.size("l") / count))] * count
-        heads = [self.rhigh(device, x0 + k * pitch, y, size) for k, (device, size) in enumerate(chain)]
-        for k in range(len(heads) - 1):
-            end = 1 if k % 2 == 0 else 0
-            one, two = heads[k][end], heads[k + 1][end]
-            canvas.box("m1", one[0], min(one[1], two[1]), two[2], max(one[3], two[3]))
-        split = sum(1 for device, _ in chain if device is devices[0])
-        last = len(heads) - 1
-        taps = {"MODE_I": heads[0][0], "REST": heads[split - 1][1 if (split - 1) % 2 == 0 else 0],
-                "MODE_B": heads[last][0 if (last - 1) % 2 == 0 else 1]}
-        return taps, max(h[1][3] for h in heads)
-
-    def draw_stabiliser(self, y_base, y_top):
-        """The drain-to-gate rsil and cmim, beside each series cap; returns the top of the rsil, which may stand
-        above y_top where the segments that fit before the drain trunk need it."""
-        canvas, trunk = self.canvas, self.trunk
-        rf, cf = self.stage["XRfp"], self.stage["XCfp"]
-        width, total = rf.size("w"), rf.size("l")
-        pitch = width + 1.5
-        cp_outer = max(abs(v) for v in (self.cp[-1][0][0], self.cp[1][0][2])) + 0.6
-        cf_w = cf.size("w")
-        cf_x = cp_outer + 2.5
-        start = cf_x + cf_w + 0.6 + 4.0
-        room = int((trunk["d"][0] - 0.5 - start) / pitch)
-        # an even count leaves the far end at the bottom, clear of the drain wire above
-        count = min(math.ceil(total / (y_top - y_base - 4.0)), room - room % 2)
-        count += count % 2
-        length = snap(total / count)
-        cell, boxes = self.kit.cell("rsil", w=width, l=length)
-        low, high = sorted(boxes[(8, 0)], key=lambda b: b[1])
-        y = y_base + 3.0
-        for side in (-1, 1):
-            ends = []
-            for k in range(count):
-                a = start + (count - 1 - k) * pitch
-                x = side * a - (width if side < 0 else 0)
-                canvas.place(cell, x, y)
-                ends.append([(x + b[0], y + b[1] - 0.12, x + b[2], y + b[3] + 0.12) for b in (low, high)])
-            # chain from the outermost segment (DP) inward (FP)
-            for k in range(count - 1):
-                end = 1 if k % 2 == 0 else 0
-                one, two = ends[k][end], ends[k + 1][end]
-                canvas.box("m1", min(one[0], two[0]), one[1], max(one[2], two[2]), one[3])
-            dp_end, fp_end = ends[0][0], ends[-1][0]
-            canvas.box("m1", *dp_end)
-            canvas.box("m1", *fp_end)
-
-            # drain end along Metal2 to the drain trunk
-            canvas.via("m1", dp_end)
-            canvas.box("m2", *hbox(dp_end[0] if side > 0 else dp_end[2], side * (trunk["d"][0] + 1.0), dp_end[1], dp_end[3]))
-            canvas.box("m2", *dp_end)
-            self.stack(side, trunk["d"][0] + 0.5, dp_end[1] - 1.0, trunk["d"][1] - 0.5, dp_end[3] + 1.0, "m2", "tm2")
-
-            # feedback cap: bottom plate on the gate trunk, top plate to the far end of the resistor
-            x = -(cf_x + cf_w) if side < 0 else cf_x
-            mim = self.cap(cf, x, y + 2.0)
-            pad, _ = self.top_plate(mim)
-            gate_y = (mim[1] - 0.6, mim[3] + 0.6)
-            self.box("m5", side, cf_x - 0.6, gate_y[0], trunk["g"][1], gate_y[1])
-            canvas.via("m1", fp_end)
-            fx = (fp_end[0] + fp_end[2]) / 2
-            island = hbox(fx - 1.2, fx + 1.2, fp_end[1] - 1.0, fp_end[3] + 1.0)
-            canvas.box("m1", *hbox(fx - 0.3, fx + 0.3, fp_end[1], fp_end[3]))
-            canvas.stack(island, "m2", "tm2")
-            canvas.box("tm2", *hbox(side * (cf_x + 0.6), fx + 1.2 * side, pad[1], pad[1] + 2.5))
-            canvas.box("tm2", *hbox(fx - 1.2, fx + 1.2, min(island[1], pad[1]), max(island[3], pad[1] + 2.5)))
-        return y + high[3] + 0.12
-
-    def draw_secondary(self, y_base, wires):
-        canvas, trunk = self.canvas, self.trunk
+    def draw_secondary(self, y0):
+        canvas, a = self.canvas, self.a
         bank = self.secondary
         cgnd, cout, cgate, sw = bank["XCgnd"], bank["XCout"], bank["XCgate"], bank["XMsw"]
-        g = cgnd.size("w")
-        pitch = self.switch_pitch(sw)
-        width = SECONDARY_COLUMNS * pitch + 5.0
-        ground = cgnd.m * g + (cgnd.m - 1) * 2.5
-        total = 0.6 + ground + 3.2 + width + 0.5 + cout.size("w") + 2.5 + cgate.size("w") + 0.6
-        x0 = -total / 2 + 0.6
-        mim_y = y_base + 0.6
-        plates = [self.cap(cgnd, x0 + k * (g + 2.5), mim_y) for k in range(cgnd.m)]
-        canvas.box("m5", x0 - 0.6, mim_y - 0.6, plates[-1][2] + 0.6, mim_y + cgnd.size("l") + 0.6)
-        centre = plates[-1][2] + 3.2 + width / 2
-        cout_x = plates[-1][2] + 3.2 + width + 0.5
-        cout_mim = self.cap(cout, cout_x, mim_y)
-        cgate_mim = self.cap(cgate, cout_mim[2] + 2.5, mim_y)
-
-        # feeds below the switch: SA and SB to MODE_I, the gate to MODE_B
-        y_r = y_base + 1.0
-        columns = SECONDARY_COLUMNS
-        middle = columns // 2
-        x_mid = centre + (middle - (columns - 1) / 2) * pitch
-        heads = {name: self.rhigh(bank[name], x_mid + offset, y_r)
-                 for name, offset in (("XRsa", -3.25), ("XRg", -0.25), ("XRsb", 2.75))}
-        block = self.switch(sw, centre, max(h[1][3] for h in heads.values()) + 1.0, columns)
+        if cgnd.m != 4:
+            raise SystemExit("the drawing places four ground-side caps")
+        band = (y0, y0 + 4.0)
+        row = band[1] + 2.0
+        centre = (cgate.size("w") + 3.0 - cout.size("w") - 0.5) / 2
+        block = self.switch(sw, row, 3, centre=centre)
         buses = block["buses"]
-        bus_bottom = min(h[1][1] for h in heads.values())
-        self.draw_buses(block, bus_bottom, block["top"], skip={0})
+        gate_mim = self.cap(cgate, buses[0][0] - 3.0 - cgate.size("w"), row + 1.2)
+        out_mim = self.cap(cout, buses[-1][1] + 0.5, row + 1.2)
+        if gate_mim[0] < -a["dp"][0] + 1.0 or out_mim[2] > a["dp"][0] - 1.0:
+            raise SystemExit("the secondary bank does not fit between the drain trunks")
+        canvas.box("m5", gate_mim[0] - 0.6, gate_mim[1] - 0.6, gate_mim[2] + 0.6, gate_mim[3] + 0.6)
+        canvas.box("m5", out_mim[0] - 0.6, out_mim[1] - 0.6, out_mim[2] + 0.6, out_mim[3] + 0.6)
 
-        # substrate ties along Metal1 under the SB bus to the ground caps' bottom plates
-        tie = block["ties"][0]
-        column = (plates[-1][2] + 0.5, tie[1] - 0.2, plates[-1][2] + 1.7, tie[3] + 0.2)
-        canvas.box("m1", column[0], tie[1], buses[0][1], tie[3])
-        canvas.stack(column, "m1", "m5")
+        # the switch's substrate ties on Metal1 over to the gate hold cap's VSS plate
+        ties = block["ties"][0]
+        canvas.box("m1", gate_mim[0] + 2.0, ties[1], buses[0][0], ties[3])
+        canvas.stack((gate_mim[0] - 0.6, ties[1] - 0.2, gate_mim[0] + 2.0, ties[3] + 0.2), "m1", "m5")
+        canvas.box("m5", gate_mim[0] - 0.6, ties[1] - 0.2, gate_mim[0] + 2.0, gate_mim[1])
 
-        # SB and SA are the even and odd buses either side of the middle column; which is which follows its parity
-        near = {0: buses[middle], 1: buses[middle + 1]}
-        sb_bus, sa_bus = (near[0], near[1]) if middle % 2 == 0 else (near[1], near[0])
-        for name, bus in (("XRsa", sa_bus), ("XRsb", sb_bus), ("XRg", None)):
-            high = heads[name][1]
-            canvas.via("m1", high)
-            if bus:
-                canvas.box("m2", min(bus[0], high[0]), high[1], max(bus[1], high[2]), high[3])
-                canvas.via("m2", (bus[0], high[1], bus[1], high[3]))
-            else:
-                canvas.stack(high, "m2", "m4")
-                mx = (high[0] + high[2]) / 2
-                canvas.box("m4", mx - 0.6, high[1], mx + 0.6, block["gate"][3])
-        for name, wire in (("XRsa", "MODE_I"), ("XRg", "MODE_B"), ("XRsb", "MODE_I")):
-            low = heads[name][0]
-            canvas.via("m1", low)
-            canvas.box("m2", low[0], wires[wire][0], low[2], low[3])
-            canvas.via("m2", (low[0], wires[wire][0], low[2], wires[wire][1]))
-        self.secondary_feeds = {"MODE_I": [heads["XRsa"][0], heads["XRsb"][0]], "MODE_B": [heads["XRg"][0]]}
+        wires = self.bank_feeds(bank, block, {"SA": buses[1], "SB": buses[2]}, block["top"] + 1.5, a["dp"][1] + 6.0)
+        self.draw_buses(block, block["bottom"], block["top"] - 0.5)
 
-        # SB: the outer bus rises to TopMetal2 as far as its band and meets a bar across the ground caps' top plates
+        # SB: its TopMetal1 band down to a band under the bank, which reaches all four ground-side caps
+        ground = {side: self.ground_plates(side, row) for side in (-1, 1)}
+        canvas.box("tm1", -self.a_cgnd - 40.0, band[0], self.a_cgnd + 40.0, band[1])
         sb = buses[0]
-        canvas.stack((sb[0], bus_bottom, sb[1], block["bands"][0][1]), "m5", "tm2")
-        pads = [self.top_plate(p)[0] for p in plates]
-        canvas.box("tm2", pads[0][0], pads[0][1], sb[1], pads[0][1] + min(16.0, pads[0][3] - pads[0][1]))
+        canvas.box("tm1", sb[0] + 1.3, band[0], sb[1] - 1.3, block["bands"][0][1])
+        for side in (-1, 1):
+            for mim, pad in (self.ground[side], ground[side]):
+                cx = (pad[0] + pad[2]) / 2
+                y = band[0] if mim[1] > band[0] else band[1]
+                canvas.box("tm2", cx - 4.0, min(y, pad[1] + 2.0), cx + 4.0, max(y, pad[3] - 2.0) if mim[1] < band[0] else pad[1] + 2.0)
+                canvas.box("tm2", cx - 4.0, band[0], cx + 4.0, band[1])
+                canvas.cuts("tv2", cx - 3.5, band[0] + 0.5, cx + 3.5, band[1] - 0.5)
 
-        # OUT on the output cap's top plate; its bottom plate meets the SA bus
-        self.out_pad, _ = self.top_plate(cout_mim)
-
-        # gate hold cap: top plate over to the gate joiner on TopMetal2, above the output cap
-        gate_pad, _ = self.top_plate(cgate_mim)
+        # the gate hold cap over to the gate joiner
+        gate_pad = self.top_plate(gate_mim)
         joiner = block["gate"]
-        mid = (joiner[1] + joiner[3]) / 2
-        island = (block["middles"][-1] - 1.2, mid - 1.2, block["middles"][-1] + 1.2, mid + 1.2)
+        island = (block["middles"][0] - 1.2, joiner[1] - 0.5, block["middles"][0] + 1.2, joiner[3] + 1.9)
         canvas.stack(island, "m4", "tm2")
-        canvas.box("tm2", island[0], island[1], gate_pad[2], island[3])
-        canvas.box("tm2", gate_pad[0], gate_pad[3] - 1.0, gate_pad[2], island[3])
+        canvas.box("tm2", gate_pad[0], island[1], island[2], island[3])
+        canvas.box("tm2", gate_pad[0], gate_pad[3] - 2.0, gate_pad[2], island[3])
+        self.out_pad = self.top_plate(out_mim)
 
-        # ground plates down to the vss trunks
-        for side, mim in ((-1, plates[0]), (1, cgate_mim)):
-            t0, t1 = sorted((side * trunk["vss"][0], side * trunk["vss"][1]))
-            island = (t0 + 0.5, y_base - 4.5, t1 - 0.5, y_base - 1.2)
-            strip = (mim[0] - 0.6, mim[0] + 3.4) if side < 0 else (mim[2] - 3.4, mim[2] + 0.6)
-            canvas.box("m5", strip[0], island[1], strip[1], mim[1])
-            canvas.box("m5", min(island[0], strip[0]), island[1], max(island[2], strip[1]), island[3])
-            canvas.stack(island, "m5", "tm2")
+        # mode lines from the primary bank's wires up beside the drain trunks
+        for side in (-1, 1):
+            for name, lane in self.lanes_mode.items():
+                self.box("m4", side, lane[0], self.mode_wires[name][0], lane[1], wires[name][1])
+                for wire in (self.mode_wires[name], wires[name]):
+                    self.stack(side, lane[0], wire[0], lane[1], wire[1], "m3", "m4")
+        return max(wires["MODE_I"][1], out_mim[3] + 0.6, row + cgnd.size("l")) + 2.0
 
-        # rest divider of the primary bank, in the room above the ground caps
-        self.divider_taps, divider_top = self.draw_divider(x0, plates[-1][2], mim_y + cgnd.size("l") + 2.4)
-        return max(mim_y + max(cgnd.size("l"), cgate.size("l")) + 0.6, divider_top + 0.6, block["top"] + 0.5)
-
-    # whole core
+    # ring, trunks and ports
 
     def draw(self):
-        canvas = self.canvas
-        cap_top = self.draw_caps(0.0)
-        rows_start = self.plan_feeds(cap_top)
-        rows_top = self.draw_rows(rows_start)
-        self.draw_feeds()
-        trunk, rows = self.trunk, self.rows
-
-        primary_base = rows_top + 2.0
-        primary_top, feeds = self.draw_primary(primary_base)
-        primary_top = max(primary_top, self.draw_stabiliser(primary_base, primary_top) + 1.0)
-
-        # between the banks: REST and the mode wires
-        rest = (primary_top + 1.0, primary_top + 1.8)
-        wires = {"MODE_B": (primary_top + 2.6, primary_top + 3.4), "MODE_I": (primary_top + 4.2, primary_top + 5.0)}
-        secondary_base = wires["MODE_I"][1] + 2.1
-        ends = {"REST": [], "MODE_I": [], "MODE_B": []}
-        for name, wire in (("XRsp", "REST"), ("XRg", "MODE_I"), ("XRsn", "REST")):
-            high = feeds[name]
-            y0, y1 = rest if wire == "REST" else wires[wire]
-            canvas.via("m1", high)
-            canvas.box("m2", high[0], high[1], high[2], y1)
-            canvas.via("m2", (high[0], y0, high[2], y1))
-            ends[wire].append(high)
-        top = self.draw_secondary(secondary_base, wires)
-        for name, heads in self.secondary_feeds.items():
-            ends[name] += heads
-
-        # the divider's taps come down on Metal4, under the ground caps
-        for name, head in self.divider_taps.items():
-            y0, y1 = rest if name == "REST" else wires[name]
-            x = (head[0] + head[2]) / 2
-            canvas.via("m1", head)
-            canvas.stack(head, "m2", "m4")
-            canvas.box("m4", x - 0.5, y0, x + 0.5, head[3])
-            canvas.stack((x - 0.5, y0, x + 0.5, y1), "m3", "m4")
-            ends[name].append(head)
-        for name, (y0, y1) in (("REST", rest), *wires.items()):
-            x0 = min(h[0] for h in ends[name]) - 0.5
-            canvas.box("m3", x0, y0, max(h[2] for h in ends[name]) + 0.5, y1)
-            if name != "REST":
-                canvas.label(name, "m3", x0 + 1.0, (y0 + y1) / 2)
-
-        # trunks
+        self.plan()
+        canvas, a = self.canvas, self.a
+        top = self.draw_bottom()
+        self.row_gap = (top + 1.5, top + 4.5)
+        caps = self.draw_caps(top + 6.5)
+        channel = self.draw_channel(caps + 3.0)
+        self.stage_bottom = channel
+        stage = self.draw_stage(channel)
+        primary = self.draw_primary(stage + 1.5)
+        top = self.draw_secondary(primary + 2.0) + RING
+        ring = a["ring"]
         for side in (-1, 1):
-            x_track = [row["tracks"]["x"][side] for row in rows]
-            self.box("m5", side, *trunk["x"][:1], x_track[0][0], trunk["x"][1], x_track[-1][1])
-            last = rows[-1]["tracks"]
-            self.box("m5", side, trunk["cg"][0], self.feed["wire_cg"][0], trunk["cg"][1], max(last["cg_near"][1], last["cg_far"][1]))
-            # gate trunk down to the input caps' bottom plates, over the top of the cap band
-            column = self.plates[side, "c"][-1]
-            middle = abs(column[0] + column[2]) / 2
-            jog = (cap_top + 0.7, cap_top + 1.9)
-            self.box("m5", side, trunk["g"][0], jog[0], trunk["g"][1], primary_base + 8.0)
-            self.box("m5", side, min(trunk["g"][0], middle - 2.0), jog[0], max(trunk["g"][1], middle + 2.0), jog[1])
-            self.box("m5", side, middle - 2.0, column[3], middle + 2.0, jog[1])
-            self.box("tm2", side, trunk["d"][0], rows[0]["source"][0] - 1.0, trunk["d"][1], self.primary_wire_top)
-            self.box("tm1", side, trunk["vss"][0], rows[0]["source"][0], trunk["vss"][1], rows[-1]["source"][1])
-            self.box("tm2", side, trunk["vss"][0], rows[0]["source"][0] - 1.0, trunk["vss"][1], secondary_base - 1.2)
-
-        # ports
-        for side, name in ((-1, "INP"), (1, "INN")):
-            pad = self.cap_pads[(side, "c")]
-            canvas.label(name, "tm2", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
-        for side, name in ((-1, "DP"), (1, "DN")):
-            canvas.label(name, "tm2", side * sum(trunk["d"]) / 2, self.primary_wire_top - 3.0)
-            canvas.label("VSS", "tm2", side * sum(trunk["vss"]) / 2, rows[0]["source"][0])
+            self.box("tm1", side, ring[0], 0.0, ring[1], top)
+            self.box("tm2", side, a["dp"][0], self.stage_bottom, a["dp"][1], top)
+            canvas.label("DP" if side < 0 else "DN", "tm2", side * sum(a["dp"]) / 2, top - 2.0)
+        canvas.box("tm1", -ring[1], 0.0, ring[1], RING)
+        canvas.box("tm1", -ring[1], top - RING, ring[1], top)
+        canvas.label("VSS", "tm1", 0.0, RING / 2)
         canvas.label("OUT", "tm2", (self.out_pad[0] + self.out_pad[2]) / 2, (self.out_pad[1] + self.out_pad[3]) / 2)
+        for name in ("MODE_I", "MODE_B"):
+            canvas.label(name, "m3", -ring[0] + 2.0, sum(self.mode_wires[name]) / 2)
         self.top = top
         return canvas.cell
 
-
-    # path resistance of the drawn buses, weighted by the square of each piece's share of the current
+    # resistance of the drawn buses, for the top level, which extracts capacitance only; each piece is weighted by
+    # the square of the share of the current it carries, so it dissipates what the distributed bus does
 
     def path_resistance(self):
-        rows, trunk, edge = self.rows, self.trunk, self.unit_edge
-        count = self.stage["XM3"].m
-        m3, m1 = self.stage["XM3"], self.stage["XM1"]
-        finger3, finger1 = m3.size("w") / m3.ng, m1.size("w") / m1.ng
-        share = [row["units"] / count for row in rows]
-        checks = []
+        a, f = self.a, self.f
+        w3 = a["m3"][1] - a["m3"][0]
+        stripes3, stripes1 = self.n3 // 2, self.n1 // 2 + 1
+        cut_row = lambda width: int((width - 0.19) / 0.48) + 1
+        checks = self.checks
 
-        def stack(cuts_):
-            return sum(CUT_OHM[cut] / number for cut, number in cuts_.items())
+        # drain: a row's stripes and cuts, its strip half way along to the trunk, then the trunk to the port
+        stripe = SHEET["m1"] * (f / 2) / 0.55 / 3
+        cuts = CUT_OHM["via1"] / (stripes3 * cut_row(f / 2 - 0.4)) + CUT_OHM["via2"] / (cut_row(w3) * 4)
+        strip = 1.0 / (1.0 / sheet("tm1", w3 / 2 + 12.0, 2.15) + 1.0 / sheet("tm2", w3 / 2 + 12.0, 2.15))
+        row = stripe / stripes3 + cuts + strip / 3
+        trunk = sheet("tm2", self.top - sum(self.drain_groups[0]) / 2, a["dp"][1] - a["dp"][0])
+        drain = row / ROWS + trunk / 3
+        checks.append(("cascode drain, Metal1 stripe", 0.55 * DENSITY["m1"], PEAK_MA / ROWS / stripes3))
+        checks.append(("drain strip of one row, TopMetal1 and TopMetal2", 2.15 * (DENSITY["tm1"] + DENSITY["tm2"]), PEAK_MA / ROWS))
+        checks.append(("drain trunk, TopMetal2", (a["dp"][1] - a["dp"][0]) * DENSITY["tm2"], PEAK_MA))
 
-        def trunk_run(entries, pin, width_conductance):
-            """Rows feed a trunk at their heights and the pin sits above (or below) them all."""
-            order = sorted(range(len(entries)), key=lambda k: abs(entries[k] - pin), reverse=True)
-            total, carried = 0.0, 0.0
-            for n, k in enumerate(order):
-                carried += share[k]
-                nxt = pin if n == len(order) - 1 else entries[order[n + 1]]
-                total += carried ** 2 * abs(entries[k] - nxt) / width_conductance
-            return total
+        # source: M1's stripes and cuts, its stack to TopMetal1, the sheet to the centre strips
+        w1 = a["m1"][1] - a["m1"][0]
+        stripe = SHEET["m1"] * (f / 2) / 0.16 / 3
+        cuts = CUT_OHM["via1"] / (stripes1 * cut_row(f / 2 - 0.4)) + sum(
+            CUT_OHM[cut] / (cut_row(w1) * 4) for cut in ("via2", "via3", "via4")) + CUT_OHM["tv1"] / int(w1 / 0.84)
+        row = stripe / stripes1 + cuts
+        sheet_run = sheet("tm1", w1 / 2 + a["m1"][0], (self.rows[-1] - self.rows[0]) / 2)
+        source = row / ROWS + sheet_run / 3
+        checks.append(("M1 source, Metal1 stripe", 0.16 * DENSITY["m1"], PEAK_MA / ROWS / stripes1))
+        checks.append(("M1 source of one row, TopVia1", int(w1 / 0.84) * CUT_MA["tv1"], PEAK_MA / ROWS))
 
-        # drain: stripes, cut stacks, row track to the trunk, trunk to the pin
-        stripe3 = SHEET["m1"] * (finger3 / 2) / rows[0]["stripe_width"][0] / 3
-        results = {}
-        for side, name in ((-1, "drain_p"), (1, "drain_n")):
-            per_row = []
-            for row in rows:
-                cuts_ = row["drain_cuts"][side]
-                device = stripe3 / row["stripes"][0] + stack(cuts_)
-                lead = trunk["d"][0] - edge + (trunk["d"][1] - trunk["d"][0]) / 2
-                if side == row["on_tm2"]:
-                    width = row["track2"][1] - row["track2"][0]
-                    track = sheet("tm2", 2 * edge, width) / 3 + sheet("tm2", lead, width)
-                    checks.append((f"row {rows.index(row)} drain track, TopMetal2", width * DENSITY["tm2"], row["units"] * PEAK_MA / count))
-                else:
-                    width = row["strip1"][1] - row["strip1"][0]
-                    track = sheet("tm1", 2 * edge, width) / 3 + sheet("tm1", lead, width) + CUT_OHM["tv2"] / row["strip_cuts"]
-                    checks.append((f"row {rows.index(row)} drain strip, TopMetal1", width * DENSITY["tm1"], row["units"] * PEAK_MA / count))
-                    checks.append((f"row {rows.index(row)} drain strip, TopVia2", row["strip_cuts"] * CUT_MA["tv2"], row["units"] * PEAK_MA / count))
-                per_row.append(device / row["units"] + track)
-            width = trunk["d"][1] - trunk["d"][0]
-            entries = [(r["track2"][0] + r["track2"][1]) / 2 for r in rows]
-            run = trunk_run(entries, self.primary_wire_top - 3.0, width / SHEET["tm2"])
-            results[name] = sum(f * f * r for f, r in zip(share, per_row)) + run
-        checks.append(("drain trunk, TopMetal2", (trunk["d"][1] - trunk["d"][0]) * DENSITY["tm2"], PEAK_MA))
-        stripes = rows[0]["stripes"][0]
-        checks.append(("cascode drain, Metal1 stripe", rows[0]["stripe_width"][0] * DENSITY["m1"], PEAK_MA / count / stripes))
-        for cut, number in rows[0]["drain_cuts"][-1].items():
-            checks.append((f"cascode drain, {cut} a unit", number * CUT_MA[cut], PEAK_MA / count))
-
-        # source: stripes and cuts of each unit, the row's strap stack out to both outer trunks
-        stripe1 = SHEET["m1"] * (finger1 / 2) / rows[0]["stripe_width"][1] / 3
-        per_row = []
-        for row in rows:
-            units = 2 * row["units"]
-            unit = stripe1 / row["stripes"][1] + CUT_OHM["via1"] / row["source_cuts"]["via1"]
-            unit += sum(CUT_OHM[cut] * units / number for cut, number in row["vss_cuts"].items())
-            height = row["source"][1] - row["source"][0]
-            conductance = 4 * height / SHEET["m2"] + height / SHEET["tm1"] + (row["vss2"][1] - row["vss2"][0]) / SHEET["tm2"]
-            collect = 2 * edge / conductance / 12
-            wide1 = row["vss1"][1] - row["vss1"][0]
-            outer = (trunk["vss"][0] + trunk["vss"][1]) / 2
-            both = 1.0 / ((row["vss2"][1] - row["vss2"][0]) / SHEET["tm2"] + wide1 / SHEET["tm1"])
-            lead = 11.5 * both + sheet("tm1", outer - edge - 11.5, wide1)
-            ends = (lead + CUT_OHM["tv2"] / row["vss_trunk_cuts"]) / 2
-            per_row.append(unit / row["units"] + collect + ends)
-        results["source"] = sum(f * f * r for f, r in zip(share, per_row))
-        checks.append(("source row end, TopMetal1", (rows[0]["vss1"][1] - rows[0]["vss1"][0]) * DENSITY["tm1"],
-                       rows[0]["units"] * PEAK_MA / count / 2))
-
-        # ground: outer trunks (TopMetal1 and TopMetal2) from the rows down to the VSS pins, both sides
-        width = trunk["vss"][1] - trunk["vss"][0]
-        entries = [(r["vss1"][0] + r["vss1"][1]) / 2 for r in rows]
-        results["ground"] = trunk_run(entries, rows[0]["source"][0], width / SHEET["tm1"] + width / SHEET["tm2"]) / 2
-        checks.append(("ground trunk, TopMetal2 and TopMetal1", width * (DENSITY["tm1"] + DENSITY["tm2"]), PEAK_MA / 2))
-        self.checks = checks
-        return results
+        # ground: the TopMetal2 strips across the centre line, which carry the differential return
+        count = len(range(int(self.rows[0]), int(self.rows[-1]), 14))
+        ground = sheet("tm2", 2 * a["m1"][1], 8.0 * max(count, 1))
+        checks.append(("centre strips, TopMetal2", 8.0 * max(count, 1) * DENSITY["tm2"], PEAK_MA))
+        return {"drain_p": drain, "drain_n": drain, "source": source, "ground": ground}
 
     def write_paths(self, path, results):
         lines = ["* generated by layout/draw_core.py from the drawn buses of pa_core; edit the script, not this file",
@@ -1082,6 +935,7 @@ class Core:
         for name in ("drain_p", "drain_n", "source", "ground"):
             lines.append(f".param pa_core_r_{name} = {results[name]:.4f}")
         Path(path).write_text("\n".join(lines) + "\n")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
