@@ -115,6 +115,7 @@ def main():
     drains = at([part["drains"] for part in parts])
     print(f"corner = {context.corner}")
     print(f"p1db_ff_dbm = {p1db:.3f}")
+    print(f"gain_ff_db = {levels[0].gain_db:.3f}")
     print(f"pdc_driver_mw = {at([part['driver'] for part in parts]):.2f}")
     print(f"pdc_stage_mw = {at([part['stage'] for part in parts]):.2f}")
     print(f"pdc_bias_mw = {at([part['bias'] for part in parts]):.2f}")
