@@ -880,10 +880,11 @@ gives:
    * - ff_cold
      - -0.125
 
-The divider draws about 0.7 uA whatever EN is (the sleep bench reads 0.79 uA at
-ff_hot), and the primary switch's drain and source take about 10 us to reach
-their new level after MODE changes, so the back-off load is not fully there
-until then.
+The divider drew about 0.7 uA whatever EN was (the sleep bench read 0.79 uA at
+ff_hot), and the primary switch's drain and source took about 10 us to reach
+their new level after MODE changed, so the back-off load was not fully there
+until then. The divider is now 8 kohm between mode lines that are off while EN
+is low (MODE changes).
 
 Crossings
 ---------
@@ -1231,19 +1232,356 @@ states, once the gate routing is changed.
 Current burst when EN falls
 ---------------------------
 
-The disable deck (``make disable``, extracted core, run F of the datasheet)
-shows the supply current rising from 43 mA to 184 mA in the 2.4 ns after EN
-falls at tt in FF (127 mA in BO), before it drops below 1 mA within 20 ns.
-Cause: EN switches the driver's footer directly, so the driver stops within
-about 2 ns and its outputs rise from 0.84 to 1.20 V. The coupling capacitors
-carry that step into the class-AB gates (0.45 to 0.67 V). The cascode gates
-are emptied by the stage's own 10 um switches (XMsp, XMsn) once EN_B has come
-through the control block. That takes about 20 ns, and until then M1 conducts
-hard. The burst is common mode and stays
-inside the supply (the drains dip to 1.70 V and OUT stays at 0 V), and no row
-of the specification bounds it. It is left as it is and stated in the
-datasheet. The fix would be to order the shut-down. One way is to hold the driver's
-footer on until the cascode gates are low. The other is to empty the cascode
-gates faster, or to switch the class-AB gates down from EN_B inside the
-stage. Either change reopens the
-wake and disable timing.
+The disable deck (extracted first core, run F of the first datasheet) showed
+the supply current rising from 43 mA to 184 mA in the 2.4 ns after EN fell at
+tt in FF (127 mA in BO), before it dropped below 1 mA within 20 ns. EN switched
+the driver's footer directly, so the driver stopped within about 2 ns and its
+outputs rose from 0.84 to 1.20 V. The coupling capacitors carried that step
+into the class-AB gates (0.45 to 0.67 V), while the cascode gates were emptied
+by the stage's own 10 um switches only once EN_B had come through the control
+block, about 20 ns later. Until then M1 conducted hard.
+
+The footer's gate now follows EN through 5 kohm of rppd against about 10 pF of
+gate, so the footer stays on for about 40 ns after EN falls and then turns off
+over about 20 ns. By then the cascode gates are down, and the driver's outputs
+rise too slowly to move M1's gates through Cc. At tt on the schematic the
+supply current after the edge peaks at 1.0018 times the quiescent current
+before it (0.06 mA, the control inverters' own switching at the edge) and
+falls below 2 uA 404 ns after the edge in FF (381 ns in BO). The disable deck
+is now a sign-off bench at every corner, with the project row
+``disable_burst`` (at most 1.01). Its final current dropped from 0.37 to
+0.015 uA, because the mode lines, and with them the primary bank's rest
+divider, are now off while EN is low, so its drift check is now 1% of the
+2 uA limit rather than 1% of the final current.
+
+Second drawn core
+-----------------
+
+The first drawn core interleaved the two halves across the whole array, as the
+plan first asked, so M1's two gate nets ran side by side over its full width.
+The second core (``layout/draw_core.py``, revision b0b1ff9) draws each half as
+one block on its own side of the centre line, and the halves mirror each other.
+A half holds ten rows, and each row has a 40-finger M1 at the inner end
+and an 80-finger M3 beside it, with 4 um between them for the cascode source
+(XP) join. Even rows have their gate bar below and odd rows above, so each pair
+of rows shares one gate strap. The cascode source halves of neighbouring rows
+face each other across a substrate tie, and M1's VSS and M3's drain lie next
+to the gate straps. M1's gate comb is the row straps and one Metal3 spine at
+the inner end. It runs down through the channel below the stage to the input
+caps, whose top plate is now the gate, so the bottom plate's substrate
+capacitance loads the driver instead. The cascode gate straps run out under the
+drain trunk to a Metal4 spine outside the stage. M1's sources rise to a
+TopMetal1 sheet over each M1 block, and TopMetal2 strips across the centre line
+join the two sheets. The differential return therefore flows through the
+shortest stretch of the ground metal. M3's drains rise to TopMetal1 and
+TopMetal2 strips, one for each pair of rows, into a TopMetal2 trunk at each
+side that runs up to DP and DN at the top edge. The drain strips cover only
+the drain halves, so no other net runs over an XP strap. Apart from the
+devices' own terminals, the only signal nets near a gate comb are the other
+half's comb, 5 um away across the centre line, and the stabiliser's Cf, which
+joins it.
+
+The input caps (two by two a side) and the cascode gate caps (a column a side)
+sit below the stage, with the cross-gate caps and the class-AB caps in a row
+along the bottom edge over the bias wires. The channel between the caps and
+the stage holds Rb, Cf and the stabiliser's rsil (22 segments under the stage,
+from M1's side to the drain trunk), and the cascode gate's feed and pull-down
+outside the spine. Above the stage, bank_primary's switch sits on the centre
+line between its two caps, with two of bank_secondary's ground-side caps at
+the sides. bank_secondary's switch, gate hold cap and output cap sit above it,
+with the other two ground-side caps at the sides. A TopMetal1 ring carries VSS
+round the core. The script is 963 lines, against 1,109 for the first core.
+
+The table gives the wiring capacitance that ``make parasitics`` reads from the
+extracted netlist. Both columns were measured with the same script, the first
+on the first core rebuilt from revision f440a8f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net, fF
+     - First core
+     - Second core
+     - Target
+   * - M1 gate, GP and GN
+     - 1153, 1153
+     - 203, 202
+     - 300
+   * - M1 gate to gate
+     - 362
+     - 9.9
+     - 30
+   * - Cascode source, XP and XN
+     - 1697, 1691
+     - 1014, 1014
+     - 500
+   * - Drain, DP and DN
+     - 1744, 1765
+     - 789, 790
+     - 500
+
+The gate nets meet their targets. The cascode source and drain nets miss,
+and most of what is left lies inside the devices' own wiring. Each of the
+4,000 um of M3 a side has a drain stripe facing a source stripe over the
+5 um finger, and each of M1's 400 fingers a VSS stripe facing an XP
+stripe. At the second core's spacing these give about 420 fF from XP to DP
+and 380 fF from XP to VSS. The stripes were first widened to 0.55 um for
+current density, which put XP to DP at 805 fF. At 0.3 um, with the drain
+and source straps 1 um apart instead of 0.6 um, that fell to 464 fF and
+the totals to 1014 and 794 fF. A 0.16 um stripe or XP on Metal2 alone saved
+under 45 fF more each. The cascode's Metal1 stripes then carry 0.325 mA
+each at the 130 mA peak against 0.3 mA, and M1's source stripes
+0.62 mA against 0.16 mA. Both are within their rating for the average
+current, which is about a third of the peak. The layout script prints both
+checks.
+
+The halves are no longer interleaved, so a gradient across the core now
+separates M1 from M2 by the width of a half (about 130 um) instead of
+averaging them. That moves only even-order and common-mode figures: the
+common-mode decay (``cm_decay_db``), the quiescent power spread and the
+class-AB offset between the halves. Each is far inside its limit, while every
+picofarad on a gate net costs the driver's swing, its power and about 1.2 dB of
+the chain's gain.
+
+Area
+----
+
+The second core is 202,646 um2 (401.2 by 505.1 um), against 213,220 um2 for
+the first and the specification's 120,000 um2. Its MIM plates take
+84,000 um2: the input caps 26,600, the cascode gate and cross-gate caps
+23,300, the class-AB caps 5,300, bank_primary's 3,100 and bank_secondary's
+25,600 (the ground-side cap is now 29.4 pF in four 70 um plates). The kit's
+minimum margin and spacing round each plate add 8,900 um2. The stage rows take
+11,400 um2, the bank switches with their buses about 13,300 and the rsil
+meanders 5,000, so the devices alone need about 122,600 um2 before any bus,
+channel or ring. The row cannot be met without shrinking Cc, the cascode gate
+decoupling or the ground-side cap, each of which serves a row of its own. The
+first plan's floor of 138,600 um2 counted the first core's spread cascode
+rows (63,000 um2), which the compact rows replace. The row stays in
+``signoff/pending`` with the second core's figure. Most of the remaining area
+is empty space beside the stage and the banks.
+
+Second drawn core against its schematic
+---------------------------------------
+
+``make efficiency`` ran the FF sweep with the network set for the second core
+(windings at 0.8 of 1.7 nH, XCout 3.5 pF) on the schematic and on the
+extracted second core, with the cells of revision da348bb except the secondary
+gate's feed at 5 kohm, which the revision puts back at 15 kohm. The
+small-signal gain is the first level's, at -8 dBm available.
+
+.. list-table::
+   :header-rows: 1
+
+   * - FF at its P1dB
+     - tt, schematic
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, extracted
+   * - Small-signal gain, pins to OUT (dB)
+     - 10.65
+     - 9.48
+     - 8.11
+     - 6.88
+   * - P1dB (dBm)
+     - 18.96
+     - 18.43
+     - 15.03
+     - 14.21
+   * - PAE at P1dB (%)
+     - 23.7
+     - 20.5
+     - 13.1
+     - 10.3
+   * - Stage drain efficiency (%)
+     - 50.4
+     - 46.2
+     - 37.4
+     - 32.8
+   * - Network efficiency (%)
+     - 65.8
+     - 65.3
+     - 55.6
+     - 55.0
+   * - Driver Pdc (mW)
+     - 57.0
+     - 58.7
+     - 41.1
+     - 42.1
+
+The first core lost 4.1 dB of small-signal gain and 10.5 points of PAE at
+P1dB against its schematic at tt. The second loses 1.17 dB and 3.2 points,
+against targets of 1 dB and 2 points, so both still miss narrowly. The gate
+nets now carry a sixth of their former wiring, and what is left is mostly the
+cascode source and drain capacitance inside the devices (Second drawn core),
+which costs the stage's drain efficiency (4 points at tt). The network passes
+the same share on both netlists.
+
+Three attempts at the cascode source and drain wiring were measured by
+extraction: the stripes at 0.55 um with the straps 0.6 um apart (1392 and
+1140 fF), at 0.3 um with the straps 1 um apart (1014 and 794 fF, kept), and at
+0.16 um with XP on Metal2 alone (900 and 708 fF). The last halves the
+cascode's stripe rating and cuts XP's lateral rating below the 13 mA a row, so
+it was not kept.
+
+One instance a device in the extracted netlist
+----------------------------------------------
+
+The first core's merged netlist still kept each cascode unit and each bank
+switch copy as an instance of its own, 234 MOS instances where the schematic
+has 8. ``scripts/merge_fingers.py`` now also joins the copies that share nets,
+sizes and finger count into one instance with ``m``, their junction areas the
+copies' mean, so the extracted netlist has one instance a schematic device. The
+kit's sg13_hv model scales its fixed gate resistance with ``m``, so each
+cascode unit keeps its own. The drive bench at tt (``signoff sim ... drive
+--corner tt``, one run a bench as signoff runs it, both states side by side)
+took 1,132 CPU-seconds, user and system (9.7 minutes wall), on the first core's netlist before
+the change, and 587 CPU-seconds (7.2 minutes wall) on the second core's merged
+netlist with the network not yet set again. The second run includes the burst
+start below, a third transient of about a third of a sweep. The same bench on
+the schematic took 422 CPU-seconds, so the extracted core runs at 1.4 times
+the schematic's cost.
+
+Network for the second core
+---------------------------
+
+The second core has less drain capacitance than the first (0.79 against
+1.75 pF of wiring a drain), so the network set for the first core left both
+states inductive (AC runs at tt on the extracted core: FF 31.0 + j11.7 ohm,
+BO 15.0 + j22.0 ohm from DP to DN). With the windings at 0.8 of 1.7 nH
+(Q and k kept) FF is real again, and XCout sets its level. The BO load stays
+near 49 ohm at tt and 48 ohm at ss_hot whatever the inductance, XCout or the
+primary bank's capacitors, because the off switch and the stage's own
+conductance set it (AC runs with the windings at 0.75 to 0.85 of 1.7 nH, XCout
+from 3.2 to 4 pF and the primary bank's caps at 2.3 and 2.65 pF). The FF loads
+below are the parallel resistance from DP to DN at 2.4 GHz, stage biased. Drive
+bench runs on the extracted core (``python3
+benches/drive.py --core``, the second core's merged netlist with XCout
+edited):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCout (pF)
+     - FF load, tt / ss_hot (ohm)
+     - tt: P1dB, PAE, gain, FF over BO
+     - ss_hot: P1dB, PAE, gain, FF over BO
+     - ff_hot gain
+   * - 4.0
+     - 33.7 / 29.0
+     - 17.86 dBm, 16.6%, 5.87, -0.33 dB
+     - 13.22 dBm, 7.3%, 3.80, -2.71 dB
+     -
+   * - 3.5 (kept)
+     - 37.1 / 32.6
+     - 18.43 dBm, 20.5%, 4.77, +0.26 dB
+     - 14.20 dBm, 10.3%, 3.56, -1.73 dB
+     - 2.79
+   * - 3.2
+     - 39.2 / 35.2
+     - 18.69 dBm, 22.9%, 3.78, +0.56 dB
+     - 14.85 dBm, 12.7%, 3.20, -1.09 dB
+     - 1.84
+   * - 2.9
+     - 41.0 / 37.3
+     - 18.83 dBm, 24.7%, 2.85, +0.73 dB
+     - 15.36 dBm, 15.1%, 2.78, -0.58 dB
+     -
+
+A higher FF load helps every full-power row, because the stage still runs out
+of drive before the drains reach their knee at ss_hot, but it takes the load
+ratio with it, and at 3.2 pF the main figure fails at ff_hot. XCout is
+3.5 pF, the smallest value that keeps the main figure at ff_hot, and the
+ground-side cap is 29.4 pF, about eight times XCout. Raising the ratio at
+ss_hot with unequal windings is the next change.
+
+Burst start
+-----------
+
+The drive bench now also steps the drive from zero to the ladder's level
+nearest the FF P1dB and holds it for 250 ns. At tt on the second core (run of
+the table above, XCout 4 pF) the output was 10.2 dB below its settled value
+10 ns after the step, stayed within 0.5 dB after 69 ns, and settled 0.08 dB
+above the ladder's reading at the same level. The class-AB line still
+collapses when the drive starts, and the ladder still reads the circuit a
+few nanoseconds into each level. The pull-up that holds the line is the next
+change, and the figures are printed at every corner until then.
+
+MODE changes
+------------
+
+bank_primary's rest divider (3.7 and 0.4 Mohm into about 6 pF) took about
+5 us to follow MODE, and bank_secondary's nodes charged through 27 kohm into
+18.6 pF while OUT swung. ctrl now holds both mode lines low while EN is low
+(two NOR gates at VDDPA), so the divider can be 8 kohm (0.22 mA only while
+enabled) without touching the sleep current. The primary's drain, source and
+gate feeds are 7.5 kohm (about 40 ns), SB's feed is 2.1 kohm into the 29.4 pF
+ground-side cap (about 60 ns), and the secondary gate's feed is 15 kohm. SA
+keeps 27 kohm. The MODE-step deck (``benches/modestep.sp``) drives 11 dBm, near
+the FF P1dB drive, steps MODE to BO at 200 ns and back at 500 ns, and holds
+every bank switch's drain and source to the project row ``mode_bank_vmin``
+(at least -0.3 V) from 20 ns on. It prints each state's settling time within
+0.5 dB, or its whole window where the output still drifts over the last 50 ns.
+
+The row is met at tt and missed at the other corners. The variants tried, each
+with its lowest bank node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Run
+     - Lowest bank node (V)
+   * - primary divider 0.1/0.9 VDDPA, feeds 7.5 kohm; SB 2 kohm and SA
+       10 kohm from MODE_I, 18.6 pF
+     - schematic, tt, 16 dBm
+     - -0.44 (SP in the FF-to-BO step; SA and SB -0.39 in FF)
+   * - primary divider 0.25/0.75, SB on a 1.2 and 6.8 kohm divider between
+       the mode lines, SA 27 kohm
+     - schematic, tt, 16 dBm
+     - -0.40
+   * - the same with the primary feeds at 27 kohm
+     - schematic, tt, 16 dBm
+     - -0.45
+   * - primary divider 0.1/0.9 with SB's divider
+     - schematic, tt, 16 dBm
+     - -0.47
+   * - primary 0.25/0.75, all secondary feeds 27 kohm from MODE_I
+     - schematic, tt, 11 dBm
+     - -0.38 (SA and SB before they pump up in FF)
+   * - primary 0.25/0.75, SB 2 kohm into 37 pF
+     - schematic, tt, 11 dBm
+     - -0.33
+   * - primary 0.25/0.75 with SB's divider
+     - schematic, tt, 11 dBm
+     - -0.36 (SA in BO)
+   * - kept design, XCout 4 pF, secondary gate 15 kohm
+     - extracted, tt, 11 dBm
+     - -0.25
+   * - the same with the primary feeds at 2.1 kohm
+     - extracted, tt, 11 dBm
+     - -0.34
+   * - kept design, XCout 3.5 pF, secondary gate 5 kohm
+     - extracted, tt, 11 dBm
+     - -0.37
+   * - the same with SA at 10 kohm
+     - extracted, tt, 11 dBm
+     - -0.36
+   * - kept design (XCout 3.5 pF, gate 15 kohm)
+     - extracted, tt, ff_cold, ss_hot, ss_cold, 11 dBm
+     - -0.28, -0.43, -0.34, -0.37
+
+Two mechanisms set the floor. In BO the off secondary switch's SA swings
+about 2 V around VDDPA, and with its own feed it sits near the level its
+junctions clamp. A stiffer SA feed or a lower SB pulls it further down, and
+with SB at 0.85 VDDPA the off switch conducted at the top of each cycle. In
+both steps bank_primary's drain and source swing with the drains while the
+switch turns on or off, and their mean passes through its low level, so a
+faster feed there lowers the trough. The 20 ns stress bench starts from the
+operating point, before SA and SB have settled to these levels, and reads
+-0.06 V at tt.
+
+The output settles within 0.5 dB 145 ns after the step to BO at tt and still
+drifts 300 ns after the step back to FF, where the secondary switch's gate
+and SA take the longest. The sleep current fell to 0.015 uA at tt with the
+mode lines off while disabled.

@@ -368,3 +368,152 @@ Review of the drawn core
        read whichever exists. The stress post script finds the bank
        switches by their drain and source nets.
      - Wake, power-up, drive and stress benches on the extracted core.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The first drawn core and the model were reviewed by reading the changed cells,
+the drive and model benches, the model, the finger merge, the layout script and
+its picture, both sign-off configurations, the pending list and the pa_core
+sign-off report, and by runs: ``make setup all``, the pa_core sign-off, a 20 ns
+full-power transient at tt on the extracted core as extracted, merged and on
+the schematic, and fixed-level runs of the top level at tt with a sine and
+with the trapezoid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - pa_core's configuration had no binding row measured by a bench, and
+       its pending row blamed the sign-off command.
+     - signoff asks each configuration of kind analog for a row measured by
+       a bench on its cell. signoff/pa_core.toml held only the area row, so
+       its spec check ended in "no binding row is measured by a bench".
+     - The pa_core sign-off could never pass.
+     - ``benches/core_gain.sp`` measures the core's transducer gain at
+       2.4 GHz in both states, from 30 ohm a side (the driver's loads)
+       through the transformer into 50 ohm, with the bias and control blocks
+       as schematics. Rows ``core_gain_ff`` and ``core_gain_bo`` hold it in
+       signoff/pa_core.toml, and the ``tool:`` row is gone.
+     - pa_core sign-off at tt, ss_hot and ff_cold.
+   * - D2
+     - The extracted netlist kept every copy of a unit as a device.
+     - 234 MOS instances where the schematic has 8. A 20 ns full-power
+       transient at tt took 56 CPU-seconds as extracted, 20 s with the
+       copies merged and 11 s on the schematic, and the drive bench took 17
+       to 30 minutes a state and corner.
+     - CI took 82 to 100 minutes.
+     - ``scripts/merge_fingers.py`` writes one instance with ``m`` for the
+       copies that share nets and sizes, with their mean junction areas. The
+       drive bench at tt on the extracted core took 587 CPU-seconds
+       against 1,132 before and 422 on the schematic (design notes).
+     - ``tests/test_merge_fingers.py``, every bench on the extracted core, and
+       signoff's match of the merged netlist against the schematic.
+   * - D3
+     - The supply current bursts when EN falls.
+     - At tt in FF it rose from 43 to 184 mA for about 5 ns (172 mA at
+       ff_hot), because the driver's footer opened about 2 ns after the pin,
+       before EN_B had emptied the cascode gates, and the driver's outputs
+       stepped M1's gates up through Cc.
+     - No row bounded it; it exceeded the FF P1dB current.
+     - The footer's gate follows EN through 5 kohm, so the footer stays on
+       for about 40 ns while the cascode gates empty and the driver's output
+       then rises too slowly to move M1's gates. The disable deck is a
+       sign-off bench with the project row ``disable_burst``.
+     - Disable bench at every corner (largest current after the edge over
+       the quiescent current before it, at most 1.01).
+   * - D4
+     - The class-AB gate line collapses when drive starts.
+     - With 11 dBm of trapezoid drive switched on at tt, M1's gate mean fell
+       from 0.449 to 0.166 V, and the output was 17 dB low after 2 ns and
+       within 0.1 dB only after about 100 ns.
+     - Every figure depends on the drive's history, and each burst starts
+       late.
+     - Measured here, and fixed in the next change. The drive bench steps the
+       drive from zero to the ladder's level nearest the FF P1dB and prints
+       the shortfall 10 ns after the step, the time to stay within 0.5 dB and
+       the settled output against the ladder's reading at that level.
+     - Drive bench at every corner (``burst_*`` figures, printed).
+   * - D5
+     - The layout script was 1,109 lines for one core.
+     - A general structure of units, trunks and tracks had grown around the
+       interleave.
+     - Hard to review and to change.
+     - The second core's script draws each band in its own function and is
+       963 lines.
+     - ``make layout`` and the pa_core sign-off.
+
+Review of the targets for the second drawn core
+-----------------------------------------------
+
+The targets set after the first drawn core were reviewed by hand calculation
+by one reviewer who had no part in them. This change answers findings 14, 17
+and 18 and the layout part of 16. The network and the efficiency budget
+(findings 14 to 16) are the next change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Unequal windings at the optimum termination remove the load ratio.
+     - A 1.6 nH secondary with 1.65 pF on OUT and a 1.19 nH primary gives FF
+       37.2 ohm at 81.2% but BO only 46.4 ohm, a ratio of 1.25.
+     - Blocks pae_gain_bo.
+     - Here the windings stay equal. The transformer is 0.8 of 1.7 nH and
+       XCout 3.5 pF for the second core's drain capacitance (design notes,
+       network for the second core). Choosing the secondary for a ratio of
+       1.6 at ss_hot is the next change.
+     - Drive bench (pae_gain_bo, comp_bo), efficiency split.
+   * - 15
+     - The ss_hot PAE budget combined terms that cannot hold together.
+     - At a ratio of at least 1.6 the best lumped network passes 72.6% at
+       ss_hot, and 42% drain efficiency at the ports is 99% of class B.
+     - pae_p1db_ff at ss_hot may be out of reach.
+     - The budget is restated at 21.2% on achievable terms. Not worked
+       here; the row stays in ``signoff/pending``.
+     - Efficiency split at ss_hot.
+   * - 16
+     - The driver target was below the gate-charge floor.
+     - 0.83 wCV a side with C V of 1.14 to 1.23 pC at ss_hot gives 31 to
+       33 mW against 24.8 mW.
+     - Misdirects the driver work.
+     - The second core takes 0.95 pF of wiring off each gate net (1153 to
+       203 fF), worth about 8 mW a picofarad. The driver's own budget is the
+       next change.
+     - ``make parasitics``, efficiency split (driver Pdc at P1dB).
+   * - 17
+     - The 0.12 mm2 area row is below the core's device area.
+     - The first core's MIM plates and cascode rows alone took 138,600 um2.
+     - The pa_core configuration can never pass.
+     - With the compact rows the devices and the plates' minimum spacing
+       take about 122,600 um2, still above the row. The second core is
+       202,646 um2; the row stays pending with that figure.
+     - pa_core sign-off (area row), design notes.
+   * - 18
+     - A MODE change takes about 10 us to arrive.
+     - bank_primary's 3.7 and 0.4 Mohm divider into about 6 pF needed about
+       5 us, and bank_secondary's nodes charged through 27 kohm into 18.6 pF
+       while OUT swung, so SA fell far below -0.3 V.
+     - Breaks the load state after each MODE change.
+     - ctrl holds both mode lines low while EN is low, so bank_primary's rest
+       divider is now 8 kohm and draws only while enabled. Its feeds are
+       7.5 kohm, SB's feed is 2.1 kohm into a 29.4 pF ground-side cap, and
+       the secondary gate's feed is 5 kohm. A MODE-step deck steps MODE each
+       way under drive near the FF P1dB and holds the bank nodes to the
+       project row ``mode_bank_vmin``.
+     - MODE-step bench at every corner; the wake bench for the gated mode
+       lines.

@@ -120,52 +120,58 @@ every device size from `cells/power_stage.sp`, `cells/bank_primary.sp` and
 `cells/bank_secondary.sp`, draws each device with the kit's PCells and places
 and wires them with gdstk into `build/layout/pa_core.gds`, so the layout
 follows the schematic when sizes change. `signoff run -j 1
-signoff/pa_core.toml` checks its DRC, LVS and extraction, and
-`signoff/stepload_pa.toml` simulates the core from its extracted netlist
-(capacitance only).
+signoff/pa_core.toml` checks its DRC, LVS and extraction and runs its own
+bench (the core's gain in both states), and `signoff/stepload_pa.toml`
+simulates the core from its extracted netlist (capacitance only).
 
 ![pa_core layout](doc/layout.png)
 
-The power stage's caps fill the lower part in six columns: the input caps
-outside, the cascode gate caps next to them, and the cross-gate and class-AB
-caps either side of the centre line. Above them, each cascode unit is one 50 um
-M3 (or M4) instance over its five M1 (or M2) fingers, and the units of both
-sides are interleaved in PNNP order and mirrored about the centre line, twelve a
-side in a row. The bank_primary switch sits on the centre line between its
-series caps, its forty copies in five columns, with the drain-to-gate rsil on
-both sides. bank_secondary lies across the top, with the primary bank's rest
-divider above its ground-side caps. The drain buses run on TopMetal2 and
-TopMetal1 (the two alternate from row to row, so both sides see the same mix)
-into a TopMetal2 trunk at each side, and the source buses run out to a TopMetal1
-and TopMetal2 ground trunk at each edge.
+Each half of the power stage is one block on its own side of the centre line,
+mirrored about it: ten rows, each with a 40-finger M1 at the inner end and an
+80-finger M3 beside it. Pairs of rows share a gate strap, and the cascode
+source halves of neighbouring rows face each other across a substrate tie, so
+M1's gate comb is short and no other net runs over a cascode source strap.
+M1's sources rise to a TopMetal1 sheet a side, joined across the centre line
+by TopMetal2 strips, and M3's drains rise to TopMetal2 strips into a drain
+trunk at each side that runs up to DP and DN at the top edge. The input and
+cascode gate caps lie below the stage, with the cross-gate and class-AB caps
+along the bottom edge over the bias wires, and the channel between them holds
+Rb, the stabiliser and the cascode gate's feed. bank_primary's switch sits on
+the centre line above the stage between its two caps, bank_secondary above
+it, and bank_secondary's four ground-side caps at the sides. A TopMetal1 ring
+carries VSS.
 
-The figures below come from the pa_core sign-off run of revision 31e75ef
-(`signoff run -j 1 signoff/pa_core.toml`) and the path resistances that the
-script wrote for it.
+The figures below come from the pa_core sign-off run of revision @REV@ in CI
+(`signoff run -j 1 signoff/pa_core.toml`), the wiring capacitance from
+`make parasitics` and the path resistances that the script wrote.
 
 | Figure | Value |
 |---|---|
-| Area | 213,220 um2, 391.3 by 544.9 um (the row allows 120,000, see the pending list) |
-| DRC, kit's KLayout deck | 0 errors, 326 s on one thread |
-| LVS | match, 66 s |
-| Drain path, DP and DN | 0.133 and 0.135 ohm |
-| Source path | 0.036 ohm |
-| Ground path | 0.013 ohm |
+| Area | 202,646 um2, 401.2 by 505.1 um (the row allows 120,000, see the pending list) |
+| DRC, kit's KLayout deck | 0 errors, @DRC_S@ s on one thread |
+| LVS | match |
+| Wiring on each M1 gate net | 203 fF (target 300), 9.9 fF gate to gate (target 30) |
+| Wiring on each cascode source node | 1014 fF (target 500) |
+| Wiring on each drain | 789 fF (target 500) |
+| Drain path, DP and DN | 0.109 ohm each |
+| Source path | 0.042 ohm |
+| Ground path | 0.015 ohm |
 
 Only capacitance is extracted, so the script also writes the path resistances
 of the drawn buses to `cells/pa_core_paths.sp`, and the top level puts them in
-series at the core's DP, DN and VSS ports. Each is the sum of the resistance
-of every piece (the kit's sheet and cut resistances, with drawn widths,
-lengths and cut counts) weighted by the square of the share of the current
-that the piece carries, so it dissipates the same power as the distributed
-bus. Every bus and cut array is sized for 130 mA peak a side at the process
-specification's current densities, and the script prints each one's rating.
+series at the core's DP, DN and VSS ports. Each is the resistance of the
+drawn stripes, cuts, strips and trunks (the kit's sheet and cut resistances)
+with a third of each uniformly fed run, so it dissipates about what the
+distributed bus does. The script prints each bus's rating against the 130 mA
+peak a side. The cascode's and M1's Metal1 stripes are above their rating at
+the peak and within it for the average current (design notes, second drawn
+core).
 
-Magic extracts every finger as its own device (3,804 MOS), which made the
-benches 30 to 40 times slower. `make extract` therefore runs
-`signoff extract` and `scripts/merge_fingers.py`, which rebuilds each schematic
-device from its own drawn fingers and keeps every extracted capacitor, and
-signoff simulates that netlist after matching it against the schematic.
+Magic extracts every finger as its own device. `make extract` therefore runs
+`signoff extract` and `scripts/merge_fingers.py`, which rebuilds each
+schematic device from its drawn fingers, joins its copies into one instance
+with `m` and keeps every extracted capacitor, and signoff simulates that
+netlist after matching it against the schematic.
 
 ## Use
 
@@ -191,7 +197,7 @@ packages first):
 
 `make all` writes the gm/ID tables to `build/gmid/`, compiles the model
 (`make model`), draws pa_core (`make layout`) and extracts it with its fingers
-merged (`make extract`). One bench at one corner runs with
+and copies merged (`make extract`). One bench at one corner runs with
 `signoff sim signoff/stepload_pa.toml drive --corner tt`.
 
 Longer jobs run outside CI, and their results are kept in the docs:
@@ -201,7 +207,7 @@ Longer jobs run outside CI, and their results are kept in the docs:
 | `make drive-checks` | the drive bench's method checks at tt, schematic | design notes |
 | `make efficiency` | the supply power split at the FF P1dB, tt and ss_hot, schematic and extracted (four runs side by side, about 21 minutes on 8 cores) | design notes |
 | `make load-states` | both load states with the bias held at FF's currents, tt and ss_hot, extracted (about 20 minutes) | datasheet |
-| `make disable` | EN falling to the disabled current, tt and ff_hot, extracted | datasheet |
+| `make parasitics` | the wiring capacitance of pa_core's gate, cascode source and drain nets from the extracted netlist | design notes |
 | `make rating-drive` | the largest drive that keeps every device within its rating, every corner, extracted | datasheet |
 | `make crossings` | every bench at the crossings of the specification's ranges | design notes |
 | `make plots` | the README's and datasheet's plots from the last whole sign-off run | doc/*.png |
@@ -220,8 +226,8 @@ corner. The pa_core run took about 6 minutes.
 | cells/ | one block a file: driver, power_stage, bank_primary, bank_secondary, pa_core, bias, ctrl, xfmr, wire_loads, stepload_pa; pa_core_paths.sp is written by the layout script |
 | layout/ | the drawing script of pa_core and the script of its picture (`make layout-picture`) |
 | model/ | the Verilog-A model of the whole amplifier |
-| benches/ | ngspice decks (wake, power-up, sleep, quiescent, stress, disable) and command benches (drive, stability, replica loop gain, model) |
-| scripts/ | gm/ID sweep, the model's fit, drive method checks, efficiency split, load-state sweep, rating-limited drive, crossings, plots, the finger merge of the extraction, and the measurement package `pameas` |
+| benches/ | ngspice decks (wake, power-up, sleep, quiescent, stress, disable, MODE step, the core's gain) and command benches (drive, stability, replica loop gain, model) |
+| scripts/ | gm/ID sweep, the model's fit, drive method checks, efficiency split, load-state sweep, rating-limited drive, crossings, plots, the finger merge of the extraction, its wiring capacitance, and the measurement package `pameas` |
 | tests/ | measurement tests, with own inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, design notes and plots |
