@@ -25,7 +25,7 @@ lines through a gated path when EN rises.
 
 The drawn core (pa_core) holds the power stage and both banks. The
 transformer is not drawn: it is the lumped part of the specification (k 0.8,
-Q 12 a winding at 2.4 GHz, 1.19 nH a winding as built).
+Q 12 a winding at 2.4 GHz, 1.36 nH a winding as built).
 
 Pins
 ----
@@ -40,7 +40,7 @@ Pins
    * - INP, INN
      - input
      - 2.4 GHz from 100 ohm, at most 11 dBm available to stay within the
-       device ratings (see Maximum drive)
+       device ratings on the first drawn core (see Maximum drive)
      - differential drive, terminated on chip in 100 ohm, AC coupled
    * - OUT
      - output
@@ -130,60 +130,46 @@ Load states
      - 0
      - off
      - on
-     - 32.1 ohm
+     - 37.1 ohm
      - 10 mA and 9.6 mA a side
    * - BO
      - VDDPA
      - on
      - off
-     - 53.3 ohm
+     - 49.3 ohm
      - 0.8 and 0.75 of FF
 
 The drain load is the parallel resistance of what the transformer, the OUT
-bank and the 50 ohm load present across the drains at 2.4 GHz, from the model
-bench's two AC runs at tt on the extracted core, stage biased (run B). The primary bank's switch rests at 0.9 VDDPA in FF and
-0.1 VDDPA in BO through an rhigh divider between the two mode lines, and that
-level takes about 10 us to follow a change of MODE.
+bank and the 50 ohm load present across the drains at 2.4 GHz, from AC runs
+at tt on the extracted second core with the stage biased (design notes,
+network for the second core). While EN is high, the primary bank's switch
+rests at 0.9 VDDPA in FF and 0.1 VDDPA in BO through an 8 kohm divider between
+the two mode lines, and the secondary switch's ground side follows MODE_I
+through 2.1 kohm. With EN low both mode lines are low and the divider draws
+nothing.
 
 Sources of the figures
 ----------------------
 
 Each figure comes from one of the runs below and says whether it was taken on
 the extracted core, the schematic or the model. In every run the drawn core is
-its extracted netlist (capacitance only, the drawn buses' resistance at its
-ports) and the driver, bias and control blocks are schematics with estimated
-wire loads.
+its extracted netlist (capacitance only, one instance a schematic device, the
+drawn buses' resistance at its ports) and the driver, bias and control blocks
+are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Content
-   * - A
-     - Whole sign-off run ``signoff run signoff/stepload_pa.toml`` of revision
-       3cabf86 in CI, on a clean clone. Its cells and layout are those of the
-       current revision, so its figures stand.
-   * - B
-     - Model bench of revision 7423c65 at every corner,
-       ``python3 benches/model.py --corner CORNER --core
-       build/layout/pa_core_merged.spice``, which simulates the netlist that
-       ``signoff sim signoff/stepload_pa.toml model`` simulates.
+   * - G
+     - Whole sign-off runs ``signoff run -j 1 signoff/pa_core.toml`` and ``signoff run signoff/stepload_pa.toml`` of revision 9a2b51c in CI, on a clean clone, with the second drawn core. The model figures come from its model bench, fitted at each corner to its own transistor levels.
+   * - H
+     - ``make efficiency`` on the cells of revision da348bb with the secondary bank's gate feed at 5 kohm (15 kohm in revision 9a2b51c), schematic and extracted second core, tt and ss_hot (design notes).
    * - C
-     - ``make load-states`` (``scripts/load_states.py``) of revision 171b9d6,
-       tt and ss_hot.
+     - ``make load-states`` (``scripts/load_states.py``) of revision 171b9d6, tt and ss_hot, on the first drawn core. Not repeated on the second core.
    * - D
-     - ``benches/disable.sp`` at tt and ff_hot and ``scripts/rating_drive.py``
-       at every corner, on the extracted core, run with the files committed in
-       revision 8b8f3d4 and the cells and layout of run A. ``make disable`` and
-       ``make rating-drive`` repeat them.
-   * - E
-     - pa_core sign-off run ``signoff run -j 1 signoff/pa_core.toml`` of
-       revision 31e75ef (layout unchanged since).
-   * - F
-     - ``make disable`` with ``benches/disable.sp`` of revision f253c7c, which
-       adds the current before and after the EN edge to run D's deck, at tt
-       and ff_hot on the cells and layout of run A. Its disable times repeat
-       run D's.
+     - ``scripts/rating_drive.py`` at every corner on the first drawn core, with the files of revision 8b8f3d4. The driver, whose input pair sets the limit, has not changed since, apart from its footer's gate. Not repeated on the second core.
 
 RF performance
 --------------
@@ -196,7 +182,7 @@ pin. P1dB is the output power where the gain has fallen 1 dB below its value
 at the lowest level. The back-off point lies 4 dB of output power below the FF
 P1dB, in each state. Figures in bold miss the specification's limit.
 
-.. list-table:: Extracted core, run A
+.. list-table:: Extracted core, run G
    :header-rows: 1
 
    * - Figure
@@ -208,91 +194,167 @@ P1dB, in each state. Figures in bold miss the specification's limit.
      - ff_cold
    * - FF P1dB (dBm)
      - at least 15
-     - 16.98
-     - **12.40**
-     - 15.44
-     - 17.99
-     - 20.06
+     - 18.43
+     - **14.21**
+     - 17.14
+     - 19.15
+     - 20.81
    * - PAE at FF P1dB (%)
      - at least 22
-     - **14.1**
-     - **5.5**
-     - **12.8**
-     - **14.6**
-     - 22.6
-   * - BO P1dB (dBm)
-     -
-     - 17.84
-     - 15.47
-     - 17.27
-     - 18.24
-     - 19.42
-   * - PAE at BO P1dB (%)
-     -
-     - 21.1
-     - 15.0
-     - 24.7
-     - 17.5
-     - 24.0
+     - **20.5**
+     - **10.3**
+     - **19.1**
+     - **20.3**
+     - 27.2
    * - FF gain at -8 dBm (dB)
-     -
-     - 7.04
-     - 4.40
-     - 7.64
-     - 6.85
-     - 9.74
+     - 
+     - 9.48
+     - 6.88
+     - 10.16
+     - 9.16
+     - 11.99
    * - BO gain at -8 dBm (dB)
-     -
-     - 7.89
-     - 5.86
-     - 9.19
-     - 6.76
-     - 9.72
+     - 
+     - 9.95
+     - 8.20
+     - 11.44
+     - 8.64
+     - 11.43
+   * - Input power at FF P1dB (dBm)
+     - 
+     - 9.95
+     - 8.33
+     - 7.97
+     - 10.99
+     - 9.82
    * - FF PAE at the back-off point (%)
-     -
-     - 9.6
-     - 4.0
-     - 8.3
-     - 10.3
-     - 15.7
+     - 
+     - 13.6
+     - 6.8
+     - 12.2
+     - 14.0
+     - 19.3
    * - BO PAE at the back-off point (%)
-     -
-     - 13.7
-     - 6.7
-     - 13.0
-     - 13.2
-     - 19.5
+     - 
+     - 18.4
+     - 10.4
+     - 18.3
+     - 16.8
+     - 22.4
    * - PAE gain of BO (points)
      - at least 2.5
-     - 4.08
-     - 2.61
-     - 4.75
-     - 2.83
-     - 3.78
+     - 4.76
+     - 3.56
+     - 6.14
+     - 2.78
+     - 3.08
    * - BO compression at the back-off point (dB, negative is expansion)
      - below 1
-     - -2.43
-     - -1.46
-     - -2.14
      - -2.56
-     - -2.65
+     - -1.78
+     - -2.35
+     - -2.50
+     - -2.38
    * - FF output less BO output at 16 dBm of drive (dB)
      - at least 0 (project)
-     - **-0.62**
-     - **-2.61**
-     - **-1.49**
-     - **-0.06**
-     - 0.73
+     - 0.27
+     - **-1.73**
+     - **-0.35**
+     - 0.56
+     - 1.19
+   * - VDDPA power at FF P1dB (mW)
+     - 
+     - 232.7
+     - 147.4
+     - 192.6
+     - 269.1
+     - 330.0
+   * - VDD (driver) power at FF P1dB (mW)
+     - 
+     - 58.7
+     - 42.1
+     - 44.6
+     - 74.5
+     - 77.6
+   * - Lowest drain voltage at FF P1dB (V)
+     - 
+     - 0.47
+     - 0.75
+     - 0.48
+     - 0.50
+     - 0.29
+   * - Lowest M1 drain voltage at FF P1dB (V)
+     - 
+     - 0.23
+     - 0.22
+     - 0.18
+     - 0.29
+     - 0.18
+   * - M1 gate amplitude at FF P1dB (V)
+     - 
+     - 0.369
+     - 0.330
+     - 0.334
+     - 0.397
+     - 0.387
 
-BO's P1dB and its PAE there are read with the drive bench's own P1dB rule
-from the BO levels (``bo.csv``) of the drive runs in the CI run of revision
-0cd6b0b. Its cells and layout are run A's, and its FF P1dB, PAE at P1dB and
-FF-over-BO figures equal run A's at every corner. The gain of both states
-rises by about 2 dB with drive before it compresses,
-as class AB does. At every corner but ff_cold BO delivers more output than FF
-at the top drive level, because the gate nets' wiring capacitance leaves FF
-drive-limited on the drawn core (design notes, drawn core against the
-schematic).
+The gain of both states rises by about 1 to 2 dB with drive before it
+compresses, as class AB does. At ss_hot and ss_cold BO delivers more output
+than FF at the top drive level, because FF still runs out of gate drive there
+before its drains reach the knee.
+
+Burst start
+-----------
+
+The drive bench steps the drive from zero to the ladder's level nearest the
+FF P1dB and holds it for 250 ns. The class-AB line collapses when the drive
+starts and recovers through the bias output, so the output starts low.
+
+.. list-table:: Extracted core, run G
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Drive level (dBm available)
+     - 
+     - 10
+     - 8
+     - 8
+     - 11
+     - 10
+   * - Output short of its settled value 10 ns after the step (dB)
+     - 
+     - 9.5
+     - 8.6
+     - 10.0
+     - 8.5
+     - 8.5
+   * - Step to output within 0.5 dB (ns)
+     - 
+     - 66
+     - 70
+     - 72
+     - 44
+     - 46
+   * - Settled output (dBm)
+     - 
+     - 18.49
+     - 14.26
+     - 17.23
+     - 19.18
+     - 20.84
+   * - Sweep's reading at the same level (dBm)
+     - 
+     - 18.42
+     - 14.11
+     - 17.12
+     - 19.14
+     - 20.82
 
 Load states without the current steps
 -------------------------------------
@@ -301,7 +363,7 @@ BO lowers the driver and class-AB currents as well as raising the load. The
 variant of the drive sweep in ``make load-states`` holds the bias block's mode
 input at its FF level in both states, so the banks alone make the difference.
 
-.. list-table:: Extracted core, runs A and C
+.. list-table:: First drawn core: run C, and the sign-off run of revision 3cabf86 with the steps
    :header-rows: 1
 
    * - Figure
@@ -317,9 +379,11 @@ input at its FF level in both states, so the banks alone make the difference.
      - -1.51
      - -0.94
 
-On the drawn core the current steps cost about 0.5 point at the back-off
-point. At tt they lower BO's gain at -8 dBm from 10.8 to 7.9 dB, so BO needs
-more input power at the back-off point.
+On the first drawn core the current steps cost about 0.5 point at the back-off
+point. At tt they lowered BO's gain at -8 dBm from 10.8 to 7.9 dB, so BO needed
+more input power at the back-off point. The load-state sweep has not been
+repeated on the second core, where the steps and the load states are set
+again with the network in the next change.
 
 Model
 -----
@@ -372,7 +436,7 @@ point (1.5 dB of output power). The bench runs the model with the same drive
 and compares PAE at the back-off point, then runs two tones 5 MHz apart with
 each tone 6 dB below the FF P1dB at the output.
 
-.. list-table:: Model against the extracted core, run B
+.. list-table:: Model against the extracted core, run G
    :header-rows: 1
 
    * - Figure
@@ -383,84 +447,84 @@ each tone 6 dB below the FF P1dB at the output.
      - ff_hot
      - ff_cold
    * - FF P1dB in the model bench's own levels (dBm)
-     -
-     - 16.98
-     - 12.40
-     - 15.44
-     - 17.99
-     - 20.06
+     - 
+     - 18.43
+     - 14.21
+     - 17.14
+     - 19.15
+     - 20.81
    * - FF PAE at the back-off point, transistors (%)
-     -
-     - 9.59
-     - 4.04
-     - 8.29
-     - 10.32
-     - 15.74
+     - 
+     - 13.62
+     - 6.81
+     - 12.16
+     - 14.05
+     - 19.33
    * - FF PAE at the back-off point, model (%)
-     -
-     - 9.55
-     - 4.04
-     - 8.21
-     - 10.32
-     - 15.49
+     - 
+     - 13.41
+     - 6.72
+     - 11.92
+     - 13.86
+     - 18.73
    * - FF model error (points)
      - at most 2
-     - 0.04
-     - 0.00
-     - 0.07
-     - 0.00
+     - 0.21
+     - 0.09
      - 0.24
+     - 0.19
+     - 0.60
    * - BO PAE at the back-off point, transistors (%)
-     -
-     - 13.67
-     - 6.65
-     - 13.04
-     - 13.15
-     - 19.52
+     - 
+     - 18.38
+     - 10.37
+     - 18.30
+     - 16.83
+     - 22.41
    * - BO PAE at the back-off point, model (%)
-     -
-     - 13.72
-     - 6.70
-     - 13.11
-     - 13.17
-     - 19.62
+     - 
+     - 18.41
+     - 10.43
+     - 18.35
+     - 16.88
+     - 22.61
    * - BO model error (points)
      - at most 2
+     - 0.03
      - 0.05
      - 0.04
-     - 0.07
-     - 0.01
-     - 0.10
+     - 0.05
+     - 0.19
    * - PAE gain of BO, model (points)
      - at least 2.5 (project)
-     - 4.17
-     - 2.66
-     - 4.90
-     - 2.85
-     - 4.13
+     - 5.01
+     - 3.70
+     - 6.43
+     - 3.02
+     - 3.88
    * - IMD3, FF, each tone 6 dB below the FF P1dB (dBc)
      - at least 25 (stretch)
-     - **23.8**
-     - 25.2
-     - 26.4
-     - **22.6**
-     - **23.8**
+     - 25.3
+     - 26.3
+     - 27.9
+     - **23.6**
+     - 25.7
    * - IMD3, BO, at the same tone power (dBc)
-     -
-     - 66.9
-     - 37.8
-     - 38.9
-     - 43.7
-     - 21.1
+     - 
+     - 23.1
+     - 46.7
+     - 26.6
+     - 22.2
+     - 18.5
 
-The FF P1dB of the model bench's own levels equals that of the drive bench
-(run A). IMD3 is the weaker of the two third-order products against the mean
-of the two tones. The bench sets each state's tone power to within 0.05 dB
-of its target.
+The FF P1dB of the model bench's own levels equals that of the drive bench.
+IMD3 is the weaker of the two third-order products against the mean of the
+two tones. The bench sets each state's tone power to within 0.05 dB of its
+target.
 
 PAE at each 2 dB step below the FF P1dB, in %, from the model, with the
 transistor levels' own figure in parentheses where the sweep reaches it
-(run B):
+(run G):
 
 .. list-table:: FF
    :header-rows: 1
@@ -472,41 +536,41 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 16.3 (14.1)
-     - 6.7 (5.5)
-     - 15.0 (12.8)
-     - 16.3 (14.6)
-     - 26.1 (22.5)
+     - 23.9 (20.5)
+     - 12.1 (10.3)
+     - 22.1 (19.1)
+     - 23.0 (20.3)
+     - 32.7 (27.2)
    * - 2
-     - 12.9 (12.6)
-     - 5.4 (5.4)
-     - 11.2 (11.0)
-     - 13.7 (13.4)
-     - 20.6 (19.9)
+     - 18.1 (17.6)
+     - 9.2 (8.9)
+     - 16.3 (15.8)
+     - 18.5 (17.8)
+     - 25.1 (23.9)
    * - 4
-     - 9.6 (9.6)
-     - 4.0 (4.0)
-     - 8.2 (8.3)
-     - 10.3 (10.3)
-     - 15.5 (15.7)
+     - 13.4 (13.6)
+     - 6.7 (6.8)
+     - 11.9 (12.2)
+     - 13.9 (14.0)
+     - 18.7 (19.3)
    * - 6
-     - 7.0 (7.2)
-     - 2.9 (3.0)
-     - 5.9 (6.2)
-     - 7.6 (7.8)
-     - 11.4 (12.1)
+     - 9.8 (10.3)
+     - 4.8 (5.1)
+     - 8.6 (9.2)
+     - 10.2 (10.7)
+     - 13.8 (15.0)
    * - 8
-     - 5.0 (5.3)
-     - 2.1 (2.2)
-     - 4.2 (4.6)
-     - 5.5 (5.7)
-     - 8.3 (9.0)
+     - 7.0 (7.7)
+     - 3.4 (3.7)
+     - 6.2 (6.9)
+     - 7.3 (7.9)
+     - 10.0 (11.2)
    * - 10
-     - 3.5 (3.9)
-     - 1.4 (1.6)
-     - 3.0 (3.4)
-     - 3.9 (4.1)
-     - 6.0 (6.7)
+     - 5.0 (5.6)
+     - 2.4 (2.7)
+     - 4.4 (5.0)
+     - 5.2 (5.8)
+     - 7.2 (8.3)
 
 .. list-table:: BO
    :header-rows: 1
@@ -518,46 +582,47 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 22.3
-     - 11.8 (12.1)
-     - 22.1 (22.3)
-     - 20.5
-     - 
+     - 25.1
+     - 17.9 (18.1)
+     - 29.1 (28.5)
+     - 20.0
+     - 14.6
    * - 2
-     - 17.8 (17.8)
-     - 9.0 (9.0)
-     - 17.2 (17.2)
-     - 16.7 (16.6)
-     - 23.3 (23.2)
+     - 23.1 (22.9)
+     - 13.9 (13.8)
+     - 23.9 (23.7)
+     - 20.6 (20.5)
+     - 26.2 (26.0)
    * - 4
-     - 13.7 (13.7)
-     - 6.7 (6.7)
-     - 13.1 (13.0)
-     - 13.2 (13.2)
-     - 19.6 (19.5)
+     - 18.4 (18.4)
+     - 10.4 (10.4)
+     - 18.3 (18.3)
+     - 16.9 (16.8)
+     - 22.6 (22.4)
    * - 6
-     - 10.3 (10.2)
-     - 4.8 (4.9)
-     - 9.7 (9.7)
-     - 10.0 (9.9)
-     - 15.5 (15.5)
+     - 13.9 (14.0)
+     - 7.6 (7.6)
+     - 13.6 (13.7)
+     - 13.0 (13.0)
+     - 17.7 (18.2)
    * - 8
-     - 7.5 (7.5)
-     - 3.4 (3.5)
-     - 7.0 (7.1)
-     - 7.4 (7.3)
-     - 11.7 (11.7)
+     - 10.2 (10.3)
+     - 5.4 (5.5)
+     - 9.8 (10.1)
+     - 9.7 (9.7)
+     - 13.3 (13.7)
    * - 10
-     - 5.4 (5.4)
-     - 2.4 (2.4)
-     - 4.9 (5.1)
-     - 5.4 (5.3)
-     - 8.5 (8.6)
+     - 7.3 (7.5)
+     - 3.8 (3.9)
+     - 6.9 (7.3)
+     - 7.0 (7.0)
+     - 9.7 (10.1)
 
-A cubic cannot follow class AB over the whole sweep: the gain of both states
-rises by about 2 dB before it compresses. Fitted at the back-off point, the
-model stays within 0.7 point of the transistors from 2 to 10 dB below P1dB,
-and overestimates PAE at P1dB by 1 to 4 points.
+A cubic cannot follow class AB over the whole sweep. Fitted at the back-off
+point, the model stays within about 1.2 points of the transistors from 2 to
+10 dB below P1dB, and overestimates PAE at P1dB by 1.8 to 5.5 points. At
+ff_cold BO does not reach the FF P1dB output in the model's sweep, so its
+0 dB figure there is the model's last level.
 
 Maximum drive
 -------------
@@ -570,7 +635,7 @@ The ratings are those of the SG13G2 Process Specification, sections 2.1, 2.2,
 2.4 and 2.5 (1.65 V for sg13_lv, 3.3 V for sg13_hv). At every corner the
 driver's input pair sets the limit, not the power stage.
 
-.. list-table:: Extracted core, run D
+.. list-table:: First drawn core, run D
    :header-rows: 1
 
    * - Corner
@@ -599,10 +664,10 @@ driver's input pair sets the limit, not the power stage.
      - driver input device, gate to drain (BO)
 
 The largest available drive at which every device stays within its rating at
-every corner is therefore 11 dBm from 100 ohm. It lies near the input
-power of the FF P1dB (10.9 dBm at tt, 9.0 dBm at ss_hot), and the drive sweep's
-top level of 16 dBm exceeds it by 5 dB (peak over rating 1.35 to
-1.48 there, stretch row).
+every corner of the first drawn core is therefore 11 dBm from 100 ohm. On the
+second core the input power at the FF P1dB is 8.0 to 11.0 dBm (run G), and the
+drive sweep's top level of 16 dBm exceeds the limit by 5 dB (peak over rating
+1.37 to 1.48 there, stretch row, run G).
 
 Enable timing
 -------------
@@ -613,7 +678,7 @@ gate of either state is more than 5 mV from its value 3 us later, worst of the
 four cases. The power-up figure is taken with EN high while both supplies
 ramp in 1 us, from the end of the ramp.
 
-.. list-table:: Extracted core, run A (power-up and disable: see their notes)
+.. list-table:: Extracted core, run G
    :header-rows: 1
 
    * - Figure
@@ -625,110 +690,144 @@ ramp in 1 us, from the end of the ramp.
      - ff_cold
    * - EN rising to class-AB gates within 5 mV (ns)
      - at most 300
-     - 154
-     - 185
-     - 200
+     - 152
+     - 182
+     - 198
      - 127
-     - 128
+     - 127
    * - EN rising to cascode gates within 5 mV (ns)
      - at most 300
-     - 151
-     - 182
-     - 195
-     - 116
-     - 125
+     - 150
+     - 179
+     - 193
+     - 114
+     - 124
    * - Supply ramp end to cascode gates within 5 mV (ns)
      - at most 300 (project)
-     - 51.8
-     - 64.0
-     - 50.0
-     - 42.2
-     - 37.3
+     - 49.4
+     - 61.5
+     - 47.6
+     - 40.1
+     - 35.3
 
 The class-AB gates settle within 5 mV by the end of the supply ramp at every
 corner.
 
 EN falling stops every branch. With no drive, EN falls with a 1 ns edge after
-1 us high (``benches/disable.sp``, run D). The current from both supplies then
-falls below the specification's 2 uA and settles within 10% of its final
-value, which is taken over the last 1 us of a 6 us run.
+1 us high (``benches/disable.sp``). The driver's footer follows EN through
+5 kohm, so it stays on for about 40 ns while the cascode gates empty, and the
+supply current falls without a burst.
 
-.. list-table:: Extracted core, run D, worse of the two states
+.. list-table:: Extracted core, run G, worse of the two states
    :header-rows: 1
 
    * - Figure
+     - Limit
      - tt
+     - ss_hot
+     - ss_cold
      - ff_hot
+     - ff_cold
    * - EN falling to supply current at or below 2 uA (ns)
-     - 397
-     - 361
-   * - EN falling to within 10% of the final current (ns)
-     - 659
-     - 554
-   * - Final current, EN low (uA)
-     - 0.37
-     - 0.72
+     - 
+     - 404
+     - 651
+     - 458
+     - 362
+     - 261
+   * - Largest supply current after EN falls over the quiescent current
+     - at most 1.01 (project)
+     - 1.0018
+     - 1.0006
+     - 1.0008
+     - 1.0039
+     - 1.0064
+   * - Supply current just before EN falls, FF (mA)
+     - 
+     - 43.2
+     - 40.4
+     - 40.2
+     - 46.3
+     - 46.0
+   * - Final current, EN low, FF (uA)
+     - 
+     - 0.015
+     - 0.009
+     - 0.002
+     - 0.133
+     - 0.018
 
-The supply current does not fall at once. When EN falls, the driver's tail
-stops first and its outputs rise from 0.84 V to 1.20 V, which the coupling
-capacitors carry into the class-AB gates (0.45 V to 0.67 V at tt, FF). M1 then
-draws a burst from VDDPA until the cascode gates have fallen, about 20 ns
-later. The burst is common mode: both drains dip together, to 1.70 V at the
-lowest, and OUT stays at 0 V. Nothing swings beyond the supply. These
-figures are from a copy of the deck that steps 0.05 ns from 0.95 to 1.08 us
-and saves the core's nets, at tt on run A's cells; the same copy gave a peak
-of 183.7 mA.
+The 0.1 to 0.6% above the quiescent current is the control inverters' own
+switching current at the edge.
 
-.. list-table:: Extracted core, run F
+MODE set-up
+-----------
+
+MODE may change while the amplifier is driven. The MODE-step bench drives
+11 dBm, near the FF P1dB drive, steps MODE to BO at 200 ns and back to FF at
+500 ns, and watches the output and every bank switch's drain and source.
+
+.. list-table:: Extracted core, run G
    :header-rows: 1
 
    * - Figure
-     - State
+     - Limit
      - tt
+     - ss_hot
+     - ss_cold
      - ff_hot
-   * - Supply current just before EN falls (mA)
-     - FF
-     - 43.1
-     - 46.1
-   * - Peak supply current after EN falls (mA)
-     - FF
-     - 183.6
-     - 172.1
-   * - Supply current just before EN falls (mA)
-     - BO
-     - 34.7
-     - 37.4
-   * - Peak supply current after EN falls (mA)
-     - BO
-     - 127.4
-     - 120.8
+     - ff_cold
+   * - MODE to BO, output within 0.5 dB of its settled value (ns)
+     - 
+     - 140
+     - over 300
+     - over 300
+     - 94
+     - 99
+   * - MODE to FF, output within 0.5 dB of its settled value (ns)
+     - 
+     - over 300
+     - over 300
+     - over 300
+     - 180
+     - 194
+   * - Lowest bank switch node through both steps (V)
+     - at least -0.3 (project)
+     - -0.281
+     - **-0.341**
+     - **-0.369**
+     - -0.296
+     - **-0.432**
+
+"Over 300" means that the output still drifted over the last 50 ns of the
+state's 300 ns. The MODE set-up time is therefore up to 200 ns at the fast
+corners and above 300 ns at the slow ones and at tt going back to FF, where
+the secondary switch's gate and ground side take the longest. The lowest bank
+node misses -0.3 V at three corners (``signoff/pending``).
 
 Supply current
 --------------
 
-.. list-table:: Extracted core, run A
+.. list-table:: Extracted core, run G
    :header-rows: 1
 
    * - Figure
      - Limit
      - Value
-   * - Quiescent power, EN high, no drive, FF, tt, 20 mismatch samples (mW)
+   * - Quiescent power, EN high, no drive, worse state, tt, 20 mismatch samples (mW)
      - at most 80
-     - 59.7 to 66.5
-   * - Quiescent power, BO, the same samples (mW)
-     - at most 80
-     - 47.5 to 55.1
+     - 58.2 to 66.5
    * - Current from both supplies, EN low, ff_hot, either state (uA)
      - at most 2
-     - 0.73
+     - 0.12
 
-With EN low, about 0.7 uA of the disabled current flows in the primary bank's
-rest divider between the two mode lines.
+The primary bank's 8 kohm rest divider draws about 0.22 mA from the mode lines
+while EN is high and nothing while EN is low.
 
 Stability
 ---------
 
-.. list-table:: Run A, both states, 0.1 to 10 GHz
+.. list-table:: Run G, both states, 0.1 to 10 GHz
    :header-rows: 1
 
    * - Figure
@@ -740,46 +839,46 @@ Stability
      - ff_cold
    * - Rollett K, extracted
      - above 1
-     - 106
-     - 150
-     - 93
-     - 122
-     - 82
+     - 84
+     - 121
+     - 79
+     - 91
+     - 61
    * - Largest abs(Delta), extracted
      - below 1
-     - 0.63
      - 0.62
-     - 0.65
+     - 0.59
+     - 0.64
      - 0.61
      - 0.64
    * - Rollett K, schematic
      - above 1
-     - 172
-     - 250
+     - 165
+     - 256
      - 146
-     - 195
-     - 111
+     - 185
+     - 102
    * - Largest abs(Delta), schematic
      - below 1
      - 0.62
-     - 0.61
-     - 0.64
+     - 0.59
+     - 0.63
      - 0.60
      - 0.63
    * - Common-mode kick decay over 20 ns (dB)
      - at least 40 (project)
-     - 113
-     - 107
-     - 113
      - 115
-     - 115
+     - 108
+     - 114
+     - 117
+     - 119
    * - Class-AB replica loop phase margin, worse state (deg)
      - at least 45 (project)
      - 73.9
      - 73.9
      - 84.2
      - 64.9
-     - 73.1
+     - 73.0
    * - Class-AB replica loop gain margin, worse state (dB)
      - at least 10 (project)
      - 17.7
@@ -792,22 +891,92 @@ The two-port runs from the differential input (100 ohm) to OUT (50 ohm). The
 common-mode kick drives both drains with a 1 ns pulse, which the two-port
 cannot see.
 
+Efficiency at the FF P1dB
+-------------------------
+
+.. list-table:: Run H
+   :header-rows: 1
+
+   * - FF at its P1dB
+     - tt, schematic
+     - tt, extracted
+     - ss_hot, schematic
+     - ss_hot, extracted
+   * - P1dB (dBm)
+     - 18.96
+     - 18.43
+     - 15.03
+     - 14.21
+   * - PAE (%)
+     - 23.7
+     - 20.5
+     - 13.1
+     - 10.3
+   * - Driver Pdc (mW)
+     - 57.0
+     - 58.7
+     - 41.1
+     - 42.1
+   * - Stage Pdc (mW)
+     - 237.1
+     - 231.0
+     - 153.2
+     - 146.0
+   * - Bias Pdc (mW)
+     - 1.8
+     - 1.8
+     - 1.5
+     - 1.5
+   * - Power at the drains (mW)
+     - 119.5
+     - 106.6
+     - 57.2
+     - 47.9
+   * - Pout (mW)
+     - 78.7
+     - 69.6
+     - 31.8
+     - 26.4
+   * - Pin (mW)
+     - 8.6
+     - 9.9
+     - 6.2
+     - 6.9
+   * - Stage drain efficiency (%)
+     - 50.4
+     - 46.2
+     - 37.4
+     - 32.8
+   * - Network efficiency (%)
+     - 65.8
+     - 65.3
+     - 55.6
+     - 55.0
+
 Drawn core
 ----------
 
-.. list-table:: Run E
+.. list-table:: Run G
    :header-rows: 1
 
    * - Figure
      - Value
    * - Area (bounding box)
-     - 213,220 um2 (391.3 by 544.9 um)
+     - 202,662 um2 (401.2 by 505.1 um); the specification allows 120,000 um2
    * - DRC, kit deck
      - 0 errors
    * - LVS
-     - match, 35 devices, 11 ports
-   * - Extracted wiring capacitance
-     - 12.15 pF
+     - match
+   * - Wiring on each M1 gate net (``make parasitics``)
+     - 203 fF, 9.9 fF gate to gate
+   * - Wiring on each cascode source node
+     - 1014 fF
+   * - Wiring on each drain
+     - 789 fF
+   * - Core's transducer gain from 30 ohm a side into the transformer, FF, tt / ss_hot / ff_cold (dB)
+     - 5.87 / 3.85 / 7.69 (at least 3.5, project)
+   * - The same, BO (dB)
+     - 7.07 / 6.22 / 7.62 (at least 5, project)
 
 .. image:: layout.png
 
@@ -817,17 +986,17 @@ Plots
 .. image:: drive_tt.png
 
 Pout, gain and PAE of both states against input power at tt, extracted core,
-run A.
+run G.
 
 .. image:: backoff_tt.png
 
 PAE against output back-off from the FF P1dB at tt: the model (lines) and
-the transistor levels that it was fitted to (points), run B.
+the transistor levels that it was fitted to (points), run G.
 
 .. image:: wake_tt.png
 
 Class-AB and cascode gates of both states after EN rises, tt, extracted core,
-run A.
+run G.
 
 The plots are drawn by ``scripts/plot_curves.py`` (``make plots``) and the
 layout picture by ``layout/plot_layout.py`` (``make layout-picture``). The

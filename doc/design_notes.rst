@@ -1244,15 +1244,15 @@ block, about 20 ns later. Until then M1 conducted hard.
 The footer's gate now follows EN through 5 kohm of rppd against about 10 pF of
 gate, so the footer stays on for about 40 ns after EN falls and then turns off
 over about 20 ns. By then the cascode gates are down, and the driver's outputs
-rise too slowly to move M1's gates through Cc. At tt on the schematic the
-supply current after the edge peaks at 1.0018 times the quiescent current
-before it (0.06 mA, the control inverters' own switching at the edge) and
-falls below 2 uA 404 ns after the edge in FF (381 ns in BO). The disable deck
-is now a sign-off bench at every corner, with the project row
-``disable_burst`` (at most 1.01). Its final current dropped from 0.37 to
-0.015 uA, because the mode lines, and with them the primary bank's rest
-divider, are now off while EN is low, so its drift check is now 1% of the
-2 uA limit rather than 1% of the final current.
+rise too slowly to move M1's gates through Cc. In the CI run of revision
+9a2b51c the supply current after the edge peaked at 1.001 to 1.006 times the
+quiescent current before it (at tt 0.06 mA above it, the control inverters'
+own switching at the edge) and fell below 2 uA 261 to 651 ns after the edge
+(404 ns at tt). The disable deck is now a sign-off bench at every corner, with
+the project row ``disable_burst`` (at most 1.01). Its final current at tt
+dropped from 0.37 to 0.015 uA, because the mode lines, and with them the
+primary bank's rest divider, are now off while EN is low, so its drift check
+is now 1% of the 2 uA limit rather than 1% of the final current.
 
 Second drawn core
 -----------------
@@ -1499,12 +1499,12 @@ Burst start
 -----------
 
 The drive bench now also steps the drive from zero to the ladder's level
-nearest the FF P1dB and holds it for 250 ns. At tt on the second core (run of
-the table above, XCout 4 pF) the output was 10.2 dB below its settled value
-10 ns after the step, stayed within 0.5 dB after 69 ns, and settled 0.08 dB
-above the ladder's reading at the same level. The class-AB line still
-collapses when the drive starts, and the ladder still reads the circuit a
-few nanoseconds into each level. The pull-up that holds the line is the next
+nearest the FF P1dB and holds it for 250 ns. In the CI run of revision 9a2b51c
+the output was 8.5 to 10.0 dB below its settled value 10 ns after the step,
+stayed within 0.5 dB after 44 to 72 ns (66 ns at tt), and settled 0.02 to
+0.15 dB above the ladder's reading at the same level. The class-AB line still
+collapses when the drive starts, and the ladder still reads the circuit a few
+nanoseconds into each level. The pull-up that holds the line is the next
 change, and the figures are printed at every corner until then.
 
 MODE changes
@@ -1581,7 +1581,12 @@ faster feed there lowers the trough. The 20 ns stress bench starts from the
 operating point, before SA and SB have settled to these levels, and reads
 -0.06 V at tt.
 
-The output settles within 0.5 dB 145 ns after the step to BO at tt and still
-drifts 300 ns after the step back to FF, where the secondary switch's gate
-and SA take the longest. The sleep current fell to 0.015 uA at tt with the
-mode lines off while disabled.
+In the CI run of revision 9a2b51c the lowest bank node was -0.281, -0.341,
+-0.370, -0.296 and -0.432 V at tt, ss_hot, ss_cold, ff_hot and ff_cold, so the
+row stands in ``signoff/pending``. The output settled within 0.5 dB 94 to
+140 ns after the step to BO at tt and the ff corners, and 180 to 195 ns after
+the step back to FF at the ff corners. At tt going back to FF, and in both
+steps at the ss corners, it still drifted at the end of the 300 ns window,
+where the secondary switch's gate and SA take the longest. The stress bench
+read -0.06 V at tt. The sleep current at ff_hot fell from 0.73 to 0.12 uA
+with the mode lines off while disabled.

@@ -413,7 +413,8 @@ with the trapezoid.
      - ``scripts/merge_fingers.py`` writes one instance with ``m`` for the
        copies that share nets and sizes, with their mean junction areas. The
        drive bench at tt on the extracted core took 587 CPU-seconds
-       against 1,132 before and 422 on the schematic (design notes).
+       against 1,132 before and 422 on the schematic (design notes), and CI
+       took 28 minutes at revision 9a2b51c.
      - ``tests/test_merge_fingers.py``, every bench on the extracted core, and
        signoff's match of the merged netlist against the schematic.
    * - D3

@@ -22,56 +22,54 @@ driver and class-AB currents through the bias block.
 ## Results
 
 The figures below come from the whole sign-off run
-`signoff run signoff/stepload_pa.toml` of revision 3cabf86 in CI, on a clean
-clone, with the drawn core as its extracted netlist (capacitance only, with the
-drawn buses' resistance at its ports) and the other blocks as schematics. The
-cells and layout of the current revision are those of that run. The model
-rows come from the model bench of revision 7423c65 at each corner on the same
-extracted netlist (`python3 benches/model.py --corner CORNER --core
-build/layout/pa_core_merged.spice`). The disable timing and the largest drive
-within the ratings come from `benches/disable.sp` and `scripts/rating_drive.py`
-of revision 8b8f3d4 on the same netlist (run D of the datasheet), and the
-current burst after EN falls from the disable deck of revision f253c7c (run F). Bold figures
-miss their limit and stand in `signoff/pending`. `doc/datasheet.rst` gives
-every figure with its run.
+`signoff run signoff/stepload_pa.toml` of revision 9a2b51c in CI, on a clean
+clone, with the drawn core as its extracted netlist (capacitance only, one
+instance a schematic device, with the drawn buses' resistance at its ports)
+and the other blocks as schematics. The model rows come from the model bench
+of that run, fitted at each corner to its own transistor levels on the same
+netlist. Bold figures miss their limit and stand in `signoff/pending`.
+`doc/datasheet.rst` gives every figure with its run.
 
 | Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Output P1dB, FF | dBm | at least 15 | 16.98 | **12.40** | 15.44 | 17.99 | 20.06 |
-| PAE at FF P1dB | % | at least 22 | **14.1** | **5.5** | **12.8** | **14.6** | 22.6 |
-| PAE gain of BO at 4 dB below FF P1dB | points | at least 2.5 | 4.08 | 2.61 | 4.75 | 2.83 | 3.78 |
-| BO compression there (negative: expansion) | dB | at most 1 | -2.43 | -1.46 | -2.14 | -2.56 | -2.65 |
-| FF over BO at the top drive level (project row) | dB | at least 0 | **-0.62** | **-2.61** | **-1.49** | **-0.06** | 0.73 |
-| Rollett K, 0.1 to 10 GHz, both states, extracted |  | above 1 | 106 | 150 | 93 | 122 | 82 |
-| Largest abs(Delta), both states, extracted |  | below 1 | 0.63 | 0.62 | 0.65 | 0.61 | 0.64 |
-| Rollett K, schematic with wire loads |  | above 1 | 172 | 250 | 146 | 195 | 111 |
-| Largest abs(Delta), schematic with wire loads |  | below 1 | 0.62 | 0.61 | 0.64 | 0.60 | 0.63 |
-| Class-AB gates within 5 mV after EN rises | ns | at most 300 | 154 | 185 | 200 | 127 | 128 |
-| Cascode gates within 5 mV after EN rises | ns | at most 300 | 151 | 182 | 195 | 116 | 125 |
-| Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.73 |  |
-| EN falling to supply current of 2 uA or less (datasheet) | ns |  | 397 |  |  | 361 |  |
-| Peak supply current after EN falls, FF (datasheet run F) | mA |  | 183.6 |  |  | 172.1 |  |
-| Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 59.7 to 66.5 |  |  |  |  |
-| Replica loop phase margin, worse state (project row) | deg | at least 45 | 73.9 | 73.9 | 84.2 | 64.9 | 73.1 |
+| Output P1dB, FF | dBm | at least 15 | 18.43 | **14.21** | 17.14 | 19.15 | 20.81 |
+| PAE at FF P1dB | % | at least 22 | **20.5** | **10.3** | **19.1** | **20.3** | 27.2 |
+| PAE gain of BO at 4 dB below FF P1dB | points | at least 2.5 | 4.76 | 3.56 | 6.15 | 2.78 | 3.08 |
+| BO compression there (negative: expansion) | dB | at most 1 | -2.56 | -1.78 | -2.35 | -2.50 | -2.38 |
+| FF over BO at the top drive level (project row) | dB | at least 0 | 0.27 | **-1.73** | **-0.35** | 0.56 | 1.19 |
+| Small-signal gain, FF, pins to OUT | dB | | 9.48 | 6.88 | 10.16 | 9.16 | 11.99 |
+| Rollett K, 0.1 to 10 GHz, both states, extracted |  | above 1 | 84 | 121 | 79 | 91 | 61 |
+| Largest abs(Delta), both states, extracted |  | below 1 | 0.62 | 0.59 | 0.64 | 0.61 | 0.64 |
+| Rollett K, schematic with wire loads |  | above 1 | 165 | 256 | 146 | 185 | 102 |
+| Largest abs(Delta), schematic with wire loads |  | below 1 | 0.62 | 0.59 | 0.63 | 0.60 | 0.63 |
+| Class-AB gates within 5 mV after EN rises | ns | at most 300 | 152 | 182 | 198 | 127 | 127 |
+| Cascode gates within 5 mV after EN rises | ns | at most 300 | 150 | 179 | 193 | 114 | 124 |
+| Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.12 |  |
+| EN falling to supply current of 2 uA or less | ns |  | 404 | 651 | 458 | 362 | 261 |
+| Largest supply current after EN falls over the quiescent current (project row) |  | at most 1.01 | 1.002 | 1.001 | 1.001 | 1.004 | 1.006 |
+| Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 58.2 to 66.5 |  |  |  |  |
+| Replica loop phase margin, worse state (project row) | deg | at least 45 | 73.9 | 73.9 | 84.2 | 64.9 | 73.0 |
 | Replica loop gain margin, worse state (project row) | dB | at least 10 | 17.7 | 18.4 | 15.8 | 19.2 | 16.9 |
-| Cascode gates within 5 mV after a 1 us supply ramp (project row) | ns | at most 300 | 51.8 | 64.0 | 50.0 | 42.2 | 37.3 |
-| Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 113 | 107 | 113 | 115 | 115 |
-| Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | -0.115 | -0.077 | -0.087 | -0.147 | -0.178 |
-| Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.36** | **1.44** | **1.48** | **1.39** | **1.35** |
-| Largest drive with every device within its rating (datasheet) | dBm |  | 12 | 11 | 11 | 11 | 11 |
-| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.04 | 0.00 | 0.07 | 0.00 | 0.24 |
-| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.05 | 0.04 | 0.07 | 0.01 | 0.10 |
-| PAE gain of BO from the model (project row) | points | at least 2.5 | 4.17 | 2.66 | 4.90 | 2.85 | 4.13 |
-| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | **23.8** | 25.2 | 26.4 | **22.6** | **23.8** |
+| Cascode gates within 5 mV after a 1 us supply ramp (project row) | ns | at most 300 | 49.4 | 61.6 | 47.6 | 40.1 | 35.3 |
+| Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 115 | 108 | 115 | 117 | 119 |
+| Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | -0.060 | -0.014 | -0.047 | -0.071 | -0.124 |
+| Lowest bank switch node through MODE steps under drive (project row) | V | at least -0.3 | -0.281 | **-0.341** | **-0.370** | -0.296 | **-0.432** |
+| Output within 0.5 dB after MODE to BO, and back to FF | ns | | 140, over 300 | over 300, over 300 | over 300, over 300 | 94, 180 | 99, 195 |
+| Output short of its settled value 10 ns after drive starts | dB | | 9.5 | 8.6 | 10.0 | 8.5 | 8.5 |
+| Drive start to output within 0.5 dB | ns | | 66 | 70 | 72 | 44 | 46 |
+| Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.37** | **1.44** | **1.48** | **1.41** | **1.37** |
+| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.21 | 0.09 | 0.24 | 0.19 | 0.60 |
+| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.03 | 0.05 | 0.05 | 0.05 | 0.19 |
+| PAE gain of BO from the model (project row) | points | at least 2.5 | 5.01 | 3.70 | 6.43 | 3.02 | 3.88 |
+| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 25.3 | 26.3 | 27.9 | **23.6** | 25.7 |
 
-The class-AB gates settle within 5 mV by the end of the supply ramp at every
-corner, and both gate lines end within 1 uV of copies enabled on steady
-supplies. The drawn core's wiring capacitance on M1's gate nets costs about
-4 dB of gain against the schematic, which is why PAE at P1dB is far below the
-schematic's 24.7% at tt (revision 7dfbaf5); the design notes give the analysis and the pending
-list the next layout change. `signoff run -j 1 signoff/pa_core.toml` ends in
-SIGNOFF OPEN: DRC clean, LVS matched, and its area row (213,220 um2 against
-120,000) pending.
+"Over 300" means the output still drifted over the last 50 ns of the 300 ns
+that the MODE-step bench holds each state. The pa_core sign-off of the same
+CI run (`signoff run -j 1 signoff/pa_core.toml`) ends in SIGNOFF OPEN: DRC
+clean, LVS matched, its layout fault caught, the core's gain from 30 ohm a
+side into the transformer 5.87, 3.85 and 7.69 dB in FF and 7.07, 6.22 and
+7.62 dB in BO at tt, ss_hot and ff_cold (rows at least 3.5 and 5 dB), and its
+area row (202,662 um2 against 120,000) pending.
 
 ![Drive sweep at tt](doc/drive_tt.png)
 
@@ -80,13 +78,13 @@ SIGNOFF OPEN: DRC clean, LVS matched, and its area row (213,220 um2 against
 ![Wake-up at tt](doc/wake_tt.png)
 
 The plots are drawn by `scripts/plot_curves.py` (`make plots`, which needs
-matplotlib): the drive sweep and the wake-up from the whole sign-off run of
-revision 3cabf86 at tt on the extracted core, and PAE in back-off from the
-model bench of revision 7423c65 at tt.
+matplotlib) from the whole sign-off run of revision 9a2b51c at tt on the
+extracted core: the drive sweep, the wake-up and the model's PAE in back-off.
 
 The drive bench's two method checks (`make drive-checks`, schematic, tt) are
 recorded in `doc/design_notes.rst`: a sweep level against the same level held
-for 200 ns, and the trapezoid drive against a sine.
+for 200 ns, and the trapezoid drive against a sine. They ran on revision
+7dfbaf5, before the drawn cores.
 
 ## Pins
 
@@ -105,13 +103,14 @@ for 200 ns, and the trapezoid drive against a sine.
 
 | State | MODE | bank_primary | bank_secondary | Drain load at 2.4 GHz | Driver, class-AB current |
 |---|---|---|---|---|---|
-| FF | 0 | off | on | 32.1 ohm | 10 mA a side at rest (class AB), 9.6 mA a side |
-| BO | VDDPA | on | off | 53.3 ohm | 0.8 and 0.75 of FF |
+| FF | 0 | off | on | 37.1 ohm | 10 mA a side at rest (class AB), 9.6 mA a side |
+| BO | VDDPA | on | off | 49.3 ohm | 0.8 and 0.75 of FF |
 
-The drain load is the parallel resistance of what the transformer (1.19 nH a
+The drain load is the parallel resistance of what the transformer (1.36 nH a
 winding), the OUT bank and the 50 ohm load present across the drains at
-2.4 GHz, from the model bench's two AC runs at tt on the extracted core
-(revision 7423c65). The currents come from the bias block's replica ratios.
+2.4 GHz, from AC runs at tt on the extracted second core with the stage biased
+(design notes, network for the second core). The currents come from the bias
+block's replica ratios.
 
 ## Drawn core
 
@@ -205,19 +204,20 @@ Longer jobs run outside CI, and their results are kept in the docs:
 | Target | Runs | Results in |
 |---|---|---|
 | `make drive-checks` | the drive bench's method checks at tt, schematic | design notes |
-| `make efficiency` | the supply power split at the FF P1dB, tt and ss_hot, schematic and extracted (four runs side by side, about 21 minutes on 8 cores) | design notes |
+| `make efficiency` | the supply power split at the FF P1dB, tt and ss_hot, schematic and extracted (four runs side by side, about 8 minutes on 8 cores) | design notes |
 | `make load-states` | both load states with the bias held at FF's currents, tt and ss_hot, extracted (about 20 minutes) | datasheet |
 | `make parasitics` | the wiring capacitance of pa_core's gate, cascode source and drain nets from the extracted netlist | design notes |
 | `make rating-drive` | the largest drive that keeps every device within its rating, every corner, extracted | datasheet |
 | `make crossings` | every bench at the crossings of the specification's ranges | design notes |
 | `make plots` | the README's and datasheet's plots from the last whole sign-off run | doc/*.png |
 
-In CI at revision 0cd6b0b, `.ci/run` took 100 minutes on 8 cores. The
-stepload_pa run took 62 minutes for its rows, mostly in the drive bench and
-the model bench on the extracted core (two single-threaded ngspice runs a
-bench and corner, 17 to 30 minutes each under load), and 32 minutes for its two
-planted faults, because the mode-line fault runs the model bench again at every
-corner. The pa_core run took about 6 minutes.
+In CI at revision 9a2b51c, `.ci/run` took 28 minutes on 8 cores (129
+CPU-minutes), on a clean clone with an empty HOME: the pa_core run about
+5 minutes, the stepload_pa run 18 minutes for its rows and 3.5 minutes for its
+two planted faults. The extracted core's netlist holds one instance a
+schematic device, so its benches run at about 1.4 times the schematic's cost
+(design notes). At revision 0cd6b0b, with every unit an instance of its own,
+it took 100 minutes.
 
 ## Layout of the repository
 
