@@ -18,7 +18,7 @@ XMsw SP GATE SN VSS sg13_hv_nmos w=100u l=0.45u ng=20 m=40 as=20.5p ad=19p ps=11
 XRrest_i REST MODE_I VSS rppd w=0.5u l=13.8u $ 7.2 kohm
 XRrest_b REST MODE_B VSS rppd w=0.5u l=1.5u $ 0.8 kohm
 XRsp SP REST VSS rhigh w=0.5u l=2.5u $ 7.5 kohm against about 5 pf, far above the bank reactance
-XRsn SN REST VSS rhigh w=0.5u l=2.5u
+XRsn SN REST VSS rhigh w=0.5u l=2.5u $ as XRsp
 
 * gate feed
 XRg GATE MODE_I VSS rhigh w=0.5u l=2.5u $ 7.5 kohm against the switch's 8 pf of gate

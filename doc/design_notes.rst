@@ -1346,7 +1346,7 @@ the chain's gain.
 Area
 ----
 
-The second core is 202,646 um2 (401.2 by 505.1 um), against 213,220 um2 for
+The second core is 202,662 um2 (401.2 by 505.1 um), against 213,220 um2 for
 the first and the specification's 120,000 um2. Its MIM plates take
 84,000 um2: the input caps 26,600, the cascode gate and cross-gate caps
 23,300, the class-AB caps 5,300, bank_primary's 3,100 and bank_secondary's

@@ -140,14 +140,14 @@ the centre line above the stage between its two caps, bank_secondary above
 it, and bank_secondary's four ground-side caps at the sides. A TopMetal1 ring
 carries VSS.
 
-The figures below come from the pa_core sign-off run of revision @REV@ in CI
+The figures below come from the pa_core sign-off run of revision 9a2b51c in CI
 (`signoff run -j 1 signoff/pa_core.toml`), the wiring capacitance from
 `make parasitics` and the path resistances that the script wrote.
 
 | Figure | Value |
 |---|---|
-| Area | 202,646 um2, 401.2 by 505.1 um (the row allows 120,000, see the pending list) |
-| DRC, kit's KLayout deck | 0 errors, @DRC_S@ s on one thread |
+| Area | 202,662 um2, 401.2 by 505.1 um (the row allows 120,000, see the pending list) |
+| DRC, kit's KLayout deck | 0 errors, 340 s on one thread |
 | LVS | match |
 | Wiring on each M1 gate net | 203 fF (target 300), 9.9 fF gate to gate (target 30) |
 | Wiring on each cascode source node | 1014 fF (target 500) |
