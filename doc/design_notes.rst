@@ -1358,8 +1358,11 @@ channel or ring. The row cannot be met without shrinking Cc, the cascode gate
 decoupling or the ground-side cap, each of which serves a row of its own. The
 first plan's floor of 138,600 um2 counted the first core's spread cascode
 rows (63,000 um2), which the compact rows replace. The row stays in
-``signoff/pending`` with the second core's figure. Most of the remaining area
-is empty space beside the stage and the banks.
+``signoff/pending`` with the second core's figure. Three drawings were
+measured: the first core (213,220 um2), the second core with both banks
+stacked above the stage (228,082 um2, 401.2 by 568.5 um, before the
+ground-side caps moved beside the banks) and the second core as committed.
+Most of the remaining area is empty space beside the stage and the banks.
 
 Second drawn core against its schematic
 ---------------------------------------

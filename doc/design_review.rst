@@ -502,7 +502,8 @@ and 18 and the layout part of 16. The network and the efficiency budget
      - The pa_core configuration can never pass.
      - With the compact rows the devices and the plates' minimum spacing
        take about 122,600 um2, still above the row. The second core is
-       202,662 um2; the row stays pending with that figure.
+       202,662 um2; the row stays pending with that figure and the three
+       drawings measured (design notes, area).
      - pa_core sign-off (area row), design notes.
    * - 18
      - A MODE change takes about 10 us to arrive.
