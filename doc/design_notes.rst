@@ -1150,9 +1150,8 @@ gate drive. The efficiency split shows the loss in the stage's drain
 efficiency (52 to 39% at tt, 38 to 24% at ss_hot), not in the network, and the
 AC runs on edited copies of the extracted netlist place 1.8 dB of the 4.1 dB
 gain loss on M1's gate nets and 0.8 dB on the cascode source nodes. The next
-change is in the layout (``core_gate_routing`` in ``signoff/pending``): route
-M1's two gate nets apart and off the VSS straps, keep the drain tracks off the
-cascode source tracks, then set the load states again on the new extraction.
+change was therefore in the layout, with the load states set again on the new
+extraction (Second drawn core, and Network for the second core).
 On the schematic, PAE at P1dB at ss_hot stays under 22% for every load that
 keeps the main figure, so that row also needs the network's loss at ss_hot
 lowered (its 60% at the 30 ohm load) or less driver power at P1dB.
@@ -1593,3 +1592,24 @@ steps at the ss corners, it still drifted at the end of the 300 ns window,
 where the secondary switch's gate and SA take the longest. The stress bench
 read -0.06 V at tt. The sleep current at ff_hot fell from 0.73 to 0.12 uA
 with the mode lines off while disabled.
+
+Failures met while drawing and checking the second core
+-------------------------------------------------------
+
+- Rows that share a gate bar drew it twice, and the Mos helper places its
+  strap 0.04 um differently above and below a row, so the two via arrays
+  overlapped (1,432 Via1 errors). Only the lower row of a pair now draws the
+  shared bar.
+- The XP bands and the join bar in the gap were stacked separately, so their
+  Via2 and Via3 arrays overlapped. The bands now place cuts over M1 and M3
+  only and leave the gap to the join bar.
+- The thick-gate marker stopped at each M3 row, 0.64 um from the next
+  (TGO.e wants 0.86 um or a merge). One marker now covers each M3 block.
+- Resistor heads from the PCells are 0.26 um tall, too small for a Via1, so
+  bank feeds were left open in LVS. The script now pads every head.
+- Two feeds' Metal2 straps to their buses crossed the rest divider's risers
+  and shorted SP and SN to REST. The divider now stands outside the feeds.
+- The drive bench run outside sign-off with ``--core`` read the schematic's
+  net names and failed after its runs. It now checks the given netlist too.
+- pa_core's corners had no ``vdd_core``, which the new gain bench's bias block
+  needs, so its first sign-off run gave no value. The corners now carry it.
