@@ -55,18 +55,16 @@ signoff: layout
 drive-checks:
 	$(PYTHON) scripts/drive_checks.py --corner tt --dir build/checks/tt
 
-# power split at the full-power P1dB, tt and ss_hot, on the schematic and on the extracted core, outside CI;
-# results go to doc/design_notes.rst; the four runs go side by side on four cores
+# power split element by element at the full-power P1dB and at the back-off state's point 4 dB below it, tt and
+# ss_hot on the extracted core, outside CI; results go to doc/design_notes.rst; each run takes two cores
 EFFICIENCY = $(PYTHON) scripts/efficiency.py
 CORE = build/layout/pa_core_merged.spice
 efficiency: $(CORE)
 	mkdir -p build/efficiency
-	$(EFFICIENCY) --corner tt --dir build/efficiency/schematic/tt > build/efficiency/schematic-tt.txt & a=$$!; \
-	$(EFFICIENCY) --corner ss_hot --dir build/efficiency/schematic/ss_hot > build/efficiency/schematic-ss_hot.txt & b=$$!; \
-	$(EFFICIENCY) --corner tt --core $(CORE) --dir build/efficiency/extracted/tt > build/efficiency/extracted-tt.txt & c=$$!; \
-	$(EFFICIENCY) --corner ss_hot --core $(CORE) --dir build/efficiency/extracted/ss_hot > build/efficiency/extracted-ss_hot.txt & d=$$!; \
-	fail=0; for pid in $$a $$b $$c $$d; do wait $$pid || fail=1; done; \
-	for run in schematic-tt schematic-ss_hot extracted-tt extracted-ss_hot; do echo "== $$run"; cat build/efficiency/$$run.txt; done; \
+	$(EFFICIENCY) --corner tt --core $(CORE) --dir build/efficiency/tt > build/efficiency/tt.txt & a=$$!; \
+	$(EFFICIENCY) --corner ss_hot --core $(CORE) --dir build/efficiency/ss_hot > build/efficiency/ss_hot.txt & b=$$!; \
+	fail=0; for pid in $$a $$b; do wait $$pid || fail=1; done; \
+	for run in tt ss_hot; do echo "== $$run"; cat build/efficiency/$$run.txt; done; \
 	exit $$fail
 
 # both load states with the bias held at FF's currents, so the PAE gain of the loads alone, outside CI;

@@ -267,6 +267,7 @@ def main():
     print(f"vg_m1_offset_max_mv = {max(offsets_ff + offsets_bo, key=abs) * 1e3:.2f}")
     print(f"burst_level_dbm = {started['level_dbm']:.1f}")
     print(f"burst_shortfall_10ns_db = {started['shortfall_db']:.3f}")
+    print(f"burst_error_10ns_db = {abs(started['shortfall_db']):.3f}")
     print(f"burst_settle_ns = {started['settle_ns']:.1f}")
     print(f"burst_settled_dbm = {started['settled_dbm']:.3f}")
     print(f"burst_ladder_dbm = {started['ladder_dbm']:.3f}")

@@ -18,6 +18,7 @@ PORTS = ["vp", "vn", "vo"]
 KICK_AMPS = 5e-3
 KICK_START = 2e-9
 KICK_LENGTH = 1e-9
+CARRIER = 2.4e9
 DECAY = 20e-9
 
 
@@ -55,8 +56,9 @@ def two_port(context, state, schematic):
             raise rawfile.RawFileError("AC runs differ in frequency")
         columns.append(np.stack([-plot[f"i({port})"] for port in PORTS], axis=1))
     y3 = np.stack(columns, axis=2)
-    k, delta = sparams.rollett(sparams.mixed_mode(y3))
-    return frequency, k, delta
+    s = sparams.mixed_mode(y3)
+    k, delta = sparams.rollett(s)
+    return frequency, k, delta, s
 
 
 def kick_deck(context, state):
@@ -104,10 +106,12 @@ def main():
     try:
         for state in ("ff", "bo"):
             for schematic in (False, True):
-                _, k, delta = two_port(context, state, schematic)
+                frequency, k, delta, s = two_port(context, state, schematic)
                 suffix = f"_{state}" + ("_schematic" if schematic else "")
                 figures[f"k_min{suffix}"] = float(k.min())
                 figures[f"delta_max{suffix}"] = float(delta.max())
+                if not schematic:
+                    figures[f"return_loss_{state}_db"] = sparams.return_loss(frequency, s, CARRIER)
             figures[f"cm_decay_{state}_db"] = kick(context, state)
     except (spice.SimulationError, rawfile.RawFileError, ValueError, KeyError) as error:
         print(f"stability bench failed: {error}", file=sys.stderr)

@@ -40,7 +40,7 @@ XDab_error ab_error EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34
 
 * class-AB output stage
 * at 300 uA it also charges the line at wake-up, so the class-AB line needs no boost branch
-XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=30u l=0.5u ng=15 as=6.8p ad=5.7p ps=46.8u pd=35.7u $ 300 uA, the gates' pumped charge is returned within a few ns
+XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 1.5 mA, the pull-up's and the burst follower's
 XPab_out VG_AB ab_pull_gate VDDPA VDDPA sg13_hv_pmos w=240u l=0.5u ng=30 as=49.4p ad=45.6p ps=279.4u pd=250.8u $ 30 units of its own diode, 300 uA
 
 * pull-up bias of the output stage
@@ -52,6 +52,18 @@ XPab_pull_off ab_pull_gate EN VDDPA VDDPA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34
 XCab_miller ab_error ab_zero cap_cmim w=26u l=26u $ about 1 pf
 XRab_zero ab_zero VG_AB GND rppd w=1u l=19u b=0 $ 5 kohm, zero against the output pole
 XDab VG_AB EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lines empty through their own 2 kohm
+
+* burst follower
+* when drive starts, the stage gates' rectified charge (about 11 pC) pulls the line down 0.24 V within
+* a cycle. The follower's gate rests a diode's vgs above the line and is held there by Cab_hold, so a
+* fast sag turns it on hard. At rest it carries 60 copies of the diode's 20 uA, which XNab_out sinks.
+XPab_ref ab_ref pbias VDDPA VDDPA sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 units of the shared bias, 20 uA
+XNab_ref ab_ref ab_ref VG_AB GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit
+XRab_hold ab_ref ab_hold GND rhigh w=0.5u l=9u $ 25 kohm
+XCab_hold ab_hold GND cap_cmim w=36u l=36u $ about 2 pf, 50 ns with XRab_hold
+XSab_hold ab_hold wake_b ab_ref VDDPA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts XRab_hold in the wake window
+XDab_hold ab_hold EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XNab_burst VDD ab_hold VG_AB GND sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u $ 60 units, 1.2 mA
 
 * shared pmos bias, 10 uA
 XNpbias pbias_sink IREF GND GND sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 2 units

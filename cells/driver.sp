@@ -1,7 +1,9 @@
 .subckt driver INP INN OUTP OUTN VG_DRV EN VDD GND
 
 * input termination and coupling
-xterm INP INN GND rppd w=4u l=1.27u b=0 ; 100 ohm, matches the differential source
+* 200 ohm rather than a match to the 100 ohm source: the pins swing 2.5 dB more for the same available
+* power and the termination takes about half the input power, for a return loss near 9.5 dB
+xterm INP INN GND rppd w=2u l=1.27u b=0 ; 200 ohm
 xcinp INP GP cap_cmim w=63u l=63u ; 6 pf against about 1 pf of gate, so 0.86 of the pin swing reaches it
 xcinn INN GN cap_cmim w=63u l=63u ; 6 pf
 xbiasp VG_DRV GP GND rppd w=1u l=19u b=0 ; 5 kohm, high-pass corner near 5 mhz

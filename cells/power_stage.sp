@@ -6,9 +6,11 @@
 * the gate takes the top plate, so the bottom plate's substrate capacitance loads the driver instead
 XCcp GP INP cap_cmim w=57.7u l=57.7u m=4
 XCcn GN INN cap_cmim w=57.7u l=57.7u m=4
-* 100 ohm against Cc and the gate gives about 2.3 ns, so the gate mean follows the driver's falling mean output within the sweep's 5 ns settle
-XRbp GP VG_AB VSS rppd w=20u l=7.4u
-XRbn GN VG_AB VSS rppd w=20u l=7.4u
+* 77 ohm against Cc and the gate gives about 1.9 ns. At burst start the driver's mean output falls about
+* 0.3 V and steps the gate mean with it, so the gate must be back within the first 10 ns. 60 ohm
+* loaded the driver enough to cost 0.5 dB of P1dB at ss_hot, 100 ohm left the gate late there.
+XRbp GP VG_AB VSS rppd w=20u l=5.6u
+XRbn GN VG_AB VSS rppd w=20u l=5.6u
 * the shared feed point carries the gates' even-order current, so it is held here rather than by the bias output
 XCab VG_AB VSS cap_cmim w=51.6u l=51.6u m=2 $ 8 pf
 

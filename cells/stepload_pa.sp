@@ -33,8 +33,9 @@ xw_vss core_vss_trunk GND Rparasitic r={pa_core_r_ground}
 xw_vdd VDD vdd_driver wire r=0.2 c=80f
 
 * bias and control lines, 300 um of Metal2
+* VG_AB runs on a 10 um TopMetal1 strap instead, because at burst start it carries about 2 mA into the stage gates
 xw_vg_drv vg_drv vg_drv_driver wire r=30 c=40f
-xw_vg_ab vg_ab vg_ab_core wire r=30 c=40f
+xw_vg_ab vg_ab vg_ab_core wire r=1 c=60f
 xw_vg_cas vg_cas vg_cas_core wire r=30 c=40f
 xw_en_b en_b en_b_core wire r=30 c=40f
 xw_mode_i mode_i mode_i_core wire r=30 c=40f

@@ -44,3 +44,26 @@ def test_rollett_known_values():
 def test_shape_refused():
     with pytest.raises(ValueError):
         sparams.mixed_mode(np.zeros((2, 2, 2)))
+
+
+def test_return_loss_of_a_200_ohm_termination():
+    # 200 ohm against the 100 ohm source: S11 = 1/3, 9.54 dB
+    y = transconductor(0.02)
+    y[0, 0, 0] = y[0, 1, 1] = 1 / 200
+    y[0, 0, 1] = y[0, 1, 0] = -1 / 200
+    s = sparams.mixed_mode(np.repeat(y, 2, axis=0))
+    assert sparams.return_loss([1e9, 1e10], s, 2.4e9) == pytest.approx(20 * np.log10(3))
+
+
+def test_return_loss_interpolates_between_points():
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = [0.1, 0.01]
+    # halfway on a log axis between 1 and 100 GHz lies 10 GHz; |S11| is interpolated linearly there
+    assert sparams.return_loss([1e9, 1e11], s, 1e10) == pytest.approx(-20 * np.log10(0.055))
+
+
+def test_return_loss_outside_the_sweep_refused():
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5
+    with pytest.raises(ValueError):
+        sparams.return_loss([1e9, 2e9], s, 2.4e9)

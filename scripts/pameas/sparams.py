@@ -1,4 +1,6 @@
-"""Mixed-mode S-parameters and Rollett's stability figures."""
+"""Mixed-mode S-parameters, Rollett's stability figures and the input return loss."""
+
+import math
 
 import numpy as np
 
@@ -33,3 +35,14 @@ def rollett(s):
         k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
     k = np.where(product > 0, k, np.inf)
     return k, np.abs(delta)
+
+
+def return_loss(frequency, s, at):
+    """Input return loss in dB at frequency at, |S11| interpolated on a log frequency axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"the sweep does not reach {at:.4g} Hz")
+    magnitude = np.interp(np.log(at), np.log(frequency), np.abs(np.asarray(s)[:, 0, 0]))
+    if magnitude <= 0:
+        raise ValueError("|S11| is zero")
+    return -20 * math.log10(magnitude)
