@@ -40,7 +40,7 @@ XDab_error ab_error EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34
 
 * class-AB output stage
 * at 300 uA it also charges the line at wake-up, so the class-AB line needs no boost branch
-XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 1.5 mA, the pull-up's and the burst follower's
+XNab_out VG_AB ab_error GND GND sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u $ 1.5 mA, the pull-up's and the follower's
 XPab_out VG_AB ab_pull_gate VDDPA VDDPA sg13_hv_pmos w=240u l=0.5u ng=30 as=49.4p ad=45.6p ps=279.4u pd=250.8u $ 30 units of its own diode, 300 uA
 
 * pull-up bias of the output stage
@@ -55,8 +55,11 @@ XDab VG_AB EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 
 * burst follower
 * when drive starts, the stage gates' rectified charge (about 11 pC) pulls the line down 0.24 V within
-* a cycle. The follower's gate rests a diode's vgs above the line and is held there by Cab_hold, so a
-* fast sag turns it on hard. At rest it carries 60 copies of the diode's 20 uA, which XNab_out sinks.
+* a cycle, and 300 uA of pull-up took about 50 ns to restore it. The follower adds 1.2 mA from VDD,
+* 60 copies of a 20 uA diode that sits on the line. Its gate is held through 25 kohm into 2 pF, so it
+* is a low impedance at the replica loop's crossover. With its gate on the diode alone the loop kept
+* only 58 to 68 degrees and 11.4 dB of gain margin, and after EN fell the supply peaked 1.1% over
+* quiescent at ff_cold.
 XPab_ref ab_ref pbias VDDPA VDDPA sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 units of the shared bias, 20 uA
 XNab_ref ab_ref ab_ref VG_AB GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit
 XRab_hold ab_ref ab_hold GND rhigh w=0.5u l=9u $ 25 kohm

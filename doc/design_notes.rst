@@ -1500,14 +1500,82 @@ ss_hot with unequal windings is the next change.
 Burst start
 -----------
 
-The drive bench now also steps the drive from zero to the ladder's level
-nearest the FF P1dB and holds it for 250 ns. In the CI run of revision 9a2b51c
-the output was 8.5 to 10.0 dB below its settled value 10 ns after the step,
-stayed within 0.5 dB after 44 to 72 ns (66 ns at tt), and settled 0.02 to
-0.15 dB above the ladder's reading at the same level. The class-AB line still
-collapses when the drive starts, and the ladder still reads the circuit a few
-nanoseconds into each level. The pull-up that holds the line is the next
-change, and the figures are printed at every corner until then.
+The drive bench steps the drive from zero to the ladder's level nearest the FF
+P1dB and holds it for 250 ns. In the CI run of revision 9a2b51c the output was
+8.5 to 10.0 dB below its settled value 10 ns after the step and stayed within
+0.5 dB only after 44 to 72 ns. Two mechanisms pull M1's gate mean down when the
+drive starts. The gates' nonlinear capacitance takes about 11 pC for both
+sides, which at tt dropped VG_AB from 0.449 to 0.207 V within 2 ns, and the
+bias output's 300 uA pull-up restored it in about 50 ns. The driver's own mean
+output falls by about 0.3 V as its class-AB current rises (0.73 to 0.46 V at
+ss_hot), and Cc passes that step to the gate, which Rb then restores with
+Rb (Cc + Cg).
+
+bias now holds VG_AB with a follower from VDD (sixty copies of a 20 uA diode,
+1.2 mA at rest, which XNab_out sinks). The diode sits on the line and its
+level reaches the follower's gate through 25 kohm into 2 pF, so a fast sag
+raises the follower's vgs and it sources several milliamperes. A switch
+shorts the 25 kohm during the wake window, so the follower follows the line
+up at EN. VG_AB runs to the core on a TopMetal1 strap of about 1 ohm instead
+of 300 um of Metal2 (30 ohm), and Rb is 77 ohm. Runs of the burst alone
+(``drive.burst`` of the drive bench, extracted second core, Rb and XCout edited
+in its netlist where the variant needs it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt, 10 dBm: short at 10 ns (dB), within 0.5 dB after (ns)
+     - ss_hot, 8 dBm
+     - ss_cold, 8 dBm
+   * - before (300 uA pull-up, 30 ohm line, Rb 100 ohm)
+     - 9.53, 65.8
+     - 8.57, 69.5
+     - 9.97, 72.4
+   * - follower 1.2 mA
+     - 0.99, 13.7
+     - 1.82, 17.4
+     - 1.23, 14.9
+   * - follower 1.8 and 2.4 mA
+     - 0.93 and 0.91, 13.7
+     - 
+     - 
+   * - follower 1.2 mA, 1 ohm strap
+     - 0.21, 9.9
+     - 0.67, 12.0
+     - 0.53, 11.2
+   * - follower 2.4 mA, 1 ohm strap
+     - 0.20, 9.5
+     - 0.58, 11.6
+     - 
+   * - follower 1.2 mA, strap, Rb 60 ohm
+     - -0.17, 7.8
+     - 0.04, 9.1
+     - 
+   * - kept: follower 1.2 mA, strap, Rb 77 ohm
+     - -0.02, 7.8
+     - 0.29, 10.3
+     - 0.18, 9.5
+
+A stronger follower barely helps once the strap is in, because the gate
+then lags the line through Rb while the driver's mean output settles. Rb at
+60 ohm loaded the driver enough to lower the FF P1dB at ss_hot from 14.21 to
+13.58 dBm (drive bench, variant c2 of the attempts below), so Rb is 77 ohm,
+which cost 0.37 dB there. The burst level of the kept design is lower than
+before because the 200 ohm input termination raises the gain; at ss_cold
+5 dBm gave 0.21 dB and ff_cold 7 dBm -0.16 dB. The project row
+``burst_start`` (the output within 0.5 dB of its settled value 10 ns after the
+step) holds the drive bench's ``burst_error_10ns_db`` at every corner.
+
+The follower costs 2.2 mW of quiescent power at tt (63.8 to 66.1 mW,
+quiescent deck) and raises the sleep current at ff_hot from 0.12 to 0.46 uA,
+its own leakage with a grounded gate. The replica loop keeps 89 to 94 degrees
+of phase margin and 16.5 to 18.7 dB of gain margin (loop bench at tt, ss_cold
+and ff_cold), and the wake bench settles in 116 to 189 ns.
+
+The model bench's transistor runs now start at -4 dBm instead of -8 dBm and
+stop one to two levels past each state's back-off point (FF -4 to 11 dBm, BO
+-4 to 6 dBm), 27 levels instead of 38.
 
 MODE changes
 ------------
@@ -1613,3 +1681,269 @@ Failures met while drawing and checking the second core
   net names and failed after its runs. It now checks the given netlist too.
 - pa_core's corners had no ``vdd_core``, which the new gain bench's bias block
   needs, so its first sign-off run gave no value. The corners now carry it.
+
+Where the power goes
+--------------------
+
+``make efficiency`` (``scripts/efficiency.py``) runs the drive sweep in both
+states on the extracted core with 0 V meters in front of each element and
+splits the power at the FF P1dB and at the BO back-off point (4 dB of output
+below the FF P1dB). The meters sit at the cascode drains inside the core, at
+the stabiliser's rsil, at each bank's capacitors and switch, at the core's
+DP and DN ports and at the transformer's ports. Winding losses are the
+squared voltage across each series resistor of the transformer model over its
+resistance, split into the RF part and the DC part that the stage's current
+leaves in the primary. The balances close within 1.7 mW (cascode drains
+against stabiliser, bank_primary and ports) and 0.3 mW (ports less drain paths
+against windings, bank_secondary and load). Before is the cells of revision
+b91255f on the second core as CI extracted it in revision 9a2b51c; after is
+revision 88524c2. All figures in mW unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - FF P1dB, tt, before / after
+     - FF P1dB, ss_hot, before / after
+     - BO back-off, tt, before / after
+     - BO back-off, ss_hot, before / after
+   * - output (dBm)
+     - 18.43 / 18.18
+     - 14.21 / 13.99
+     - 14.43 / 14.22
+     - 10.24 / 10.02
+   * - Pdc, all supplies
+     - 291.4 / 286.3
+     - 189.6 / 186.5
+     - 142.4 / 142.1
+     - 91.3 / 91.2
+   * - driver (VDD)
+     - 58.7 / 58.0
+     - 42.1 / 41.6
+     - 38.3 / 37.2
+     - 27.1 / 26.2
+   * - stage (transformer tap)
+     - 231.0 / 224.4
+     - 146.0 / 141.9
+     - 102.5 / 101.1
+     - 62.9 / 62.0
+   * - bias, control and IREF
+     - 1.8 / 4.0
+     - 1.5 / 3.1
+     - 1.6 / 3.8
+     - 1.3 / 3.1
+   * - RF out of the cascode drains
+     - 110.4 / 102.9
+     - 49.9 / 45.1
+     - 40.5 / 38.3
+     - 15.9 / 14.9
+   * - stabiliser
+     - 1.4 / 1.3
+     - 0.5 / 0.5
+     - 0.8 / 0.8
+     - 0.3 / 0.3
+   * - bank_primary (switch)
+     - 0.7 (0.0) / 0.6 (0.0)
+     - 0.6 (0.0) / 0.5 (0.0)
+     - 0.9 (0.6) / 0.7 (0.5)
+     - 0.7 (0.6) / 0.5 (0.4)
+   * - drain paths
+     - 2.6 / 2.4
+     - 1.7 / 1.5
+     - 1.8 / 1.7
+     - 0.8 / 0.8
+   * - primary winding, RF
+     - 8.6 / 7.9
+     - 4.8 / 4.1
+     - 6.2 / 5.9
+     - 2.3 / 2.2
+   * - secondary winding
+     - 16.8 / 15.9
+     - 7.6 / 7.2
+     - 1.8 / 1.7
+     - 0.7 / 0.7
+   * - bank_secondary, switch
+     - 7.6 / 6.1
+     - 6.9 / 4.8
+     - 0.5 / 0.5
+     - 0.2 / 0.2
+   * - bank_secondary, feeds
+     - 1.0 / 1.0
+     - 0.3 / 0.4
+     - 0.2 / 0.1
+     - 0.1 / 0.1
+   * - harmonics into the load
+     - 0.04 / 0.04
+     - 0.03 / 0.03
+     - 0.07 / 0.06
+     - 0.01 / 0.01
+   * - fundamental into the load
+     - 69.7 / 65.8
+     - 26.4 / 25.1
+     - 27.8 / 26.4
+     - 10.6 / 10.0
+   * - primary winding, DC (in the stage's Pdc)
+     - 7.0 / 6.6
+     - 3.5 / 3.3
+     - 1.4 / 1.4
+     - 0.7 / 0.6
+   * - input power
+     - 9.9 / 4.6
+     - 6.9 / 3.2
+     - 1.6 / 0.8
+     - 1.1 / 0.5
+   * - PAE (%)
+     - 20.5 / 21.4
+     - 10.3 / 11.7
+     - 18.4 / 18.0
+     - 10.4 / 10.4
+   * - stage drain efficiency at the ports (%)
+     - 44.8 / 43.0
+     - 31.1 / 28.9
+     - 36.7 / 35.4
+     - 23.0 / 22.1
+   * - network, ports to load (%)
+     - 67.3 / 68.2
+     - 58.1 / 61.1
+     - 73.7 / 73.9
+     - 73.2 / 73.3
+
+Against the targets at FF P1dB, the network passes 68.2% at tt (72) and 61.1%
+at ss_hot (70), the driver draws 58.0 and 41.6 mW (45 and 34), and the input
+takes 4.6 and 3.2 mW, half of what it took before. The secondary winding is
+the largest loss in FF, because the capacitance that XCout puts on OUT carries
+about 2.5 times the load current through it, and the secondary switch is the
+second. The restored mode-line level (below) gave the secondary switch its
+full gate drive and took 1.5 mW off it at tt and 2.2 mW at ss_hot. In BO the
+primary winding dominates and the network reaches 73 to 74% at both corners.
+The harmonics carry less than 0.1 mW. The stage's Pdc includes the 6.6 mW that
+the stage's DC current dissipates in the primary winding's series resistance,
+which lowers the drains' mean by about 50 mV at tt.
+
+Load of the full-power state
+----------------------------
+
+The core's own admittance from DP to DN (AC run at 2.4 GHz on the extracted
+core, stage biased, drains fed through ideal 1 uH chokes, bank_primary's
+capacitors removed) is 0.3 + j17.9 mS at tt (about 1.19 pF across the
+drains), and 0.26 to 0.45 + j17.7 to 18.2 mS over the five corners. With the
+network in place the drains see 32.0 + j14.2 mS in FF and 19.4 - j1.6 mS in
+BO at tt. BO is nearly real, but FF is capacitive. For a stage that runs out
+of current before its drains reach the knee, the output at a given current
+follows G / |Y|^2, which tuning FF out would raise by 0.78 dB. The primary
+sets both states' susceptance together, so tuning FF out leaves BO
+inductive, and even with BO unchanged the power ratio of the two states,
+G / |Y|^2 in BO over FF, would fall from 1.96 to 1.64 at tt. A lumped sweep of the network (AC runs of both
+banks with the kit's switches at tt, ss_hot and ff_hot, the transformer with
+Q 12 and k 0.8, 0.26 ohm of drain path a side, and the core's admittance
+above) found no combination of primary, secondary, XCout, switch width and
+bank_primary capacitance that raises FF's G / |Y|^2 without lowering that
+ratio, and at ff_hot, where the ratio is lowest, the main figure has only
+0.3 point of margin. The best network efficiency for a ratio of at least 1.6
+at ss_hot was 74% at tt and 70% at ss_hot in FF (secondary 1.6 to 1.7 nH,
+XCout 2.65 pF, a 3.6 to 4.5 mm switch), against 69% and 63% for the network
+kept. Those networks lowered the ratio at tt and ff_hot, and the drive bench
+confirmed the cost to the main figure (attempts c1, c3 and c4 below).
+
+PAE at the full-power P1dB
+--------------------------
+
+The drive bench was run on the extracted second core with each variant's
+cells and, where the variant changes a drawn device, its netlist edited (Rb,
+XCout, the secondary switch's multiplier). Figures are FF P1dB (dBm), PAE at
+it (%) and the PAE gain of BO (points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_hot
+     - ff_hot
+   * - before (CI run of revision 9a2b51c)
+     - 18.43, 20.5, 4.76
+     - 14.21, 10.3, 3.56
+     - 19.15, 20.3, 2.78
+   * - c1: input 200 ohm, Rb 60 ohm, follower; secondary 1.6 nH, primary
+       1.45 nH, XCout 2.65 pF, secondary switch 3.6 mm
+     - 18.40, 23.7, 2.89
+     - 14.63, 14.3, **2.22**
+     - 
+   * - c2: input 200 ohm, Rb 60 ohm, follower, network kept
+     - 17.92, 20.4, 4.40
+     - 13.58, 10.8, 3.07
+     - 
+   * - c3: c2 with secondary 1.7 nH, primary 1.55 nH, XCout 2.9 pF,
+       switch 3.6 mm
+     - 17.95, 20.5, 3.67
+     - 13.76, 11.3, **2.39**
+     - 
+   * - c4: c2 with secondary 1.6 nH, primary 1.8 nH, XCout 3.2 pF
+     - 17.52, 18.8, 3.64
+     - 13.44, 10.5, **2.30**
+     - 18.24, 18.5, 2.67
+   * - c6: c2 with BO's class-AB current at half of FF's instead of 0.75
+     - 17.92, 20.4, 4.11
+     - 
+     - 18.62, 20.2, **2.36**
+   * - c7: c6 with XCout 2.9 pF
+     - 
+     - 14.80, 15.1, **2.19**
+     - 18.82, 22.8, **0.87**
+   * - c8 (kept): input 200 ohm, Rb 77 ohm, follower
+     - 18.14, 21.1, 4.57
+     - 13.84, 11.3, 3.23
+     - 18.85, 21.0, 2.80
+   * - c9: c8 with the 100 ohm termination
+     - 
+     - 13.89, 10.0, 3.26
+     - 18.92, 19.7, 2.71
+   * - d1: c8 with the driver's loads at 36 ohm
+     - 17.34, 19.8, 4.22
+     - 12.89, 10.2, 2.79
+     - 
+   * - d2: c8 with a 480 um driver pair
+     - 
+     - 13.97, 11.0, 3.37
+     - 
+
+Every change that helps FF at its P1dB (a higher or better tuned FF load, a
+more efficient network, a lower input power) also helps FF at the back-off
+point, so it narrows the main figure, which at ff_hot has 0.3 point left. The
+input termination helps both states' PAE and raised the main figure at ff_hot
+(2.71 to 2.80 points), so it is kept. A deeper BO current step took more from
+BO's gain than it saved. The driver's loads at 36 ohm and a narrower pair took
+5 to 8 mW off the driver but lost 0.8 and 0.1 dB of P1dB and 1.1 and 0.3
+points of PAE.
+
+At ss_hot the row is out of reach on these terms. With every target of the
+plan met at once (network 70%, driver 34 mW, bias 3.1 mW, input 2 mW) and the
+stage at 90% of ideal class B for the 0.92 V of swing that the knee leaves on
+1.62 V (40.1% at the ports), 35 mW of output needs 125 mW of stage power and
+gives (35 - 2) / (125 + 37.1) = 20.4%. With the stage at ideal class B
+(44.6%) and the network at the 72.6% ceiling of a ratio of 1.6, it gives
+22.7%, so the row needs every term at its ideal value. As measured after this
+change the stage passes 28.9% of its DC power to the ports at the FF P1dB
+(13.99 dBm), the network 61.1% and the driver draws 41.6 mW, for 11.7%. The
+stage runs out of gate drive at 0.32 V of gate swing with its drains still
+0.77 V above ground, so its conduction angle, not its knee, sets the drain
+efficiency there, and M1's current limit also holds the FF P1dB at 13.99 dBm.
+
+Mode-line level and the bank nodes at the top drive level
+---------------------------------------------------------
+
+With the class-AB line held, the stress bench's 16 dBm drive no longer sags
+the stage, and the off secondary switch's SA in BO swung from -0.41 to 3.88 V
+at ff_cold (bank_vmin -0.405 V against -0.3, where it read -0.12 V before).
+SA rested at 1.78 V, not at VDDPA, because ctrl's two 20 um pull-ups in
+series dropped 0.19 V at the primary divider's 0.25 mA, which also left the
+secondary switch's gate 0.19 V low in FF. The pull-ups are 100 um (37 mV
+drop), which brings bank_vmin to -0.298 V at ff_cold, -0.203 V at tt and
+-0.175 V at ss_cold (stress deck on the extracted core). Wider EN inverters
+to drive the larger gates raised the disable row to 1.014 at ff_cold, so the
+inverters are unchanged (1.006 at ff_cold). A 16 kohm rest divider (half the
+current) gave -0.322 V at ff_cold, and a stiffer SA feed (5 or 12 kohm) made no
+difference within the bench's 20 ns, since SA's junctions clamp its trough.
+The input termination also raises the driver input pair's peak voltage at the
+sweep's top level (peak against rating 1.64 to 1.82, stress bench), the
+stretch row's limit.

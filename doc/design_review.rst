@@ -519,3 +519,88 @@ and 18 and the layout part of 16. The network and the efficiency budget
        project row ``mode_bank_vmin``.
      - MODE-step bench at every corner; the wake bench for the gated mode
        lines.
+
+Misses found while working the full-power efficiency
+----------------------------------------------------
+
+These findings come from the runs made while the burst start, the input, the
+network and the driver were changed (design notes, burst start, where the
+power goes, load of the full-power state, PAE at the full-power P1dB, and
+mode-line level). No independent review was held for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The class-AB line collapsed when drive started, and the driver's
+       falling mean output stepped M1's gate through Cc.
+     - At tt, 10 dBm from zero: VG_AB fell from 0.449 to 0.207 V within
+       2 ns and the output was 9.5 dB short 10 ns after the step. With a
+       follower alone it was still 0.99 dB short, because the 30 ohm line and
+       Rb (100 ohm) held the gate back.
+     - Every burst started late; the drive bench's ladder read the bias
+       history.
+     - A 1.2 mA follower with a held gate on VG_AB, a 1 ohm TopMetal1 strap
+       and Rb at 77 ohm. Rb at 60 ohm cost about 0.6 dB of P1dB at ss_hot.
+     - Project row ``burst_start`` on the drive bench at every corner.
+   * - E2
+     - The stress bench's bank_vmin passed only because the stage sagged at
+       the top drive level.
+     - With the line held, the off secondary switch's SA fell to -0.41 V at
+       ff_cold. ctrl's 20 um pull-ups left the on mode line 0.19 V below
+       VDDPA at the primary divider's 0.25 mA, so SA rested at 1.78 V and
+       the secondary switch's gate was 0.19 V low in FF.
+     - Junctions of the off switch forward-biased; FF switch loss 1.5 to
+       2.2 mW higher.
+     - Pull-ups of 100 um. bank_vmin is -0.298 V at ff_cold, so the row
+       holds with 2 mV to spare; the bank's own swing is the remaining
+       cause, with ``mode_bank_vmin``.
+     - Stress bench (project row ``bank_vmin``), MODE-step bench.
+   * - E3
+     - FF's load is capacitive.
+     - At tt the drains see 32.0 + j14.2 mS in FF and 19.4 - j1.6 mS in BO.
+       Tuning FF out would give 0.78 dB more output at the same current but
+       takes the load ratio that the main figure needs at ff_hot (0.3 point
+       of margin).
+     - Holds PAE at the FF P1dB below its limit at tt.
+     - None found. Networks with higher efficiency or ratio were tried on
+       the drive bench (c1, c3, c4) and each lost the main figure at ss_hot
+       or the P1dB.
+     - Drive bench, ``make efficiency``.
+   * - E4
+     - PAE at the FF P1dB at ss_hot cannot reach 22% with the plan's terms.
+     - With network 70%, driver 34 mW and the stage at 90% of class B for a
+       0.92 V swing on 1.62 V, 35 mW of output gives 20.4%; only every term
+       at its ideal value (class B, the 72.6% ceiling) gives 22.7%. Measured
+       after this change: 11.7% at 13.99 dBm, stage 28.9%, network 61.1%,
+       driver 41.6 mW.
+     - pae_p1db_ff at ss_hot is out of reach.
+     - Listed in ``signoff/pending`` with its best figure and the bound in
+       the design notes.
+     - ``make efficiency``, drive bench.
+   * - E5
+     - The 200 ohm input termination raises the driver input pair's swing at
+       the top drive level.
+     - Peak against rating 1.64 to 1.82 at 16 dBm available (1.37 to 1.48
+       before); return loss 7.7 to 8.0 dB at 2.4 GHz, below the 9.5 dB of a
+       pure 200 ohm, because of the driver's input capacitance.
+     - Stretch row only.
+     - Kept for 1.3 points of PAE at the FF P1dB and 0.1 point of main
+       figure at ff_hot. The return loss is printed and stated in the
+       datasheet.
+     - Stress bench (stretch row), stability bench (``return_loss_*_db``).
+   * - E6
+     - The driver runs at its gate-charge floor.
+     - 58.0 mW at tt and 41.6 mW at ss_hot at the FF P1dB against 45 and
+       34 mW. Loads of 36 ohm took 7.6 mW off at tt but 0.8 dB of P1dB; a
+       480 um pair took 0.2 point of PAE at ss_hot.
+     - Holds PAE at the FF P1dB down.
+     - None kept; the driver is unchanged.
+     - ``make efficiency`` (driver Pdc at P1dB).
