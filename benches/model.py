@@ -20,11 +20,10 @@ OSDI = ROOT / "build" / "model" / "stepload_pa.osdi"
 SOURCE = ROOT / "model" / "stepload_pa.va"
 CARD = "stepload_pa_model"
 
-# transistor levels: the drive bench's 1 dB steps, from well inside the small-signal range up past the
-# full-power P1dB and the back-off point. Steps of 2 dB left the bias lines 0.2 to 1.2 dB from where the
-# drive bench has them while the class-AB line still sagged under drive. FF stopping at 11 dBm left the
-# fitted driver current falling with drive at ss_cold, negative at the model sweep's top.
-LEVELS = {"ff": list(range(-4, 14)), "bo": list(range(-4, 8))}
+# transistor levels: the drive bench's 1 dB steps from its lowest level, up past the full-power P1dB
+# and the back-off point. Larger steps left the bias lines 0.2 to 1.2 dB from where the drive bench
+# has them, because they settle over several levels.
+LEVELS = {"ff": list(range(-8, 14)), "bo": list(range(-8, 8))}
 MODEL_LEVELS = [drive.FIRST_DBM + drive.STEP_DB * k for k in range(drive.LEVELS)]
 LEVEL_LENGTH = drive.CYCLES_PER_LEVEL * drive.PERIOD
 BACKOFF_DB = 4.0

@@ -1511,15 +1511,13 @@ output falls by about 0.3 V as its class-AB current rises (0.73 to 0.46 V at
 ss_hot), and Cc passes that step to the gate, which Rb then restores with
 Rb (Cc + Cg).
 
-bias now holds VG_AB with a follower from VDD (sixty copies of a 20 uA diode,
-1.2 mA at rest, which XNab_out sinks). The diode sits on the line and its
-level reaches the follower's gate through 25 kohm into 2 pF, so a fast sag
-raises the follower's vgs and it sources several milliamperes. A switch
-shorts the 25 kohm during the wake window, so the follower follows the line
-up at EN. VG_AB runs to the core on a TopMetal1 strap of about 1 ohm instead
-of 300 um of Metal2 (30 ohm), and Rb is 77 ohm. Runs of the burst alone
-(``drive.burst`` of the drive bench, extracted second core, Rb and XCout edited
-in its netlist where the variant needs it):
+bias now adds a follower from VDD on VG_AB (sixty copies of a 20 uA diode
+that sits on the line, 1.2 mA at rest, which XNab_out sinks), VG_AB runs to
+the core on a TopMetal1 strap of about 1 ohm instead of 300 um of Metal2
+(30 ohm), and Rb is 77 ohm. The follower's gate reaches the diode through
+25 kohm into 2 pF, with a switch that shorts the 25 kohm during the wake
+window. Runs of the burst alone (``drive.burst`` of the drive bench, extracted
+second core, Rb and XCout edited in its netlist where the variant needs it):
 
 .. list-table::
    :header-rows: 1
@@ -1557,6 +1555,20 @@ in its netlist where the variant needs it):
      - 0.29, 10.3
      - 0.18, 9.5
 
+What restores the line is the added current, not the held gate. With the
+follower's gate on the diode's node (a plain 1.2 mA mirror) or with the hold
+cap returned to VG_AB, the burst at the kept design's levels (7 dBm at tt,
+6 dBm at ss_hot) was -0.22 and 0.23 dB, and -0.22 and 0.19 dB, against
+-0.02 and 0.29 dB with the hold. The hold stays for the replica loop: as a
+plain mirror the loop kept 57.7 to 67.6 degrees of phase margin and 11.4 to
+14.2 dB of gain margin (loop bench at all five corners), against 86 to 94
+degrees and 16.5 to 19.8 dB with the hold, and the supply peaked 1.1% over
+quiescent after EN fell at ff_cold, over the disable row (1.006 with the
+hold). The plain mirror settled the wake bench in 127 ns at ss_hot against
+236 ns with the hold. With the hold's switch driven the other way (shorted
+after the window instead of during it) it was 189 ns, so part of the 236 ns
+comes from the switch opening at the end of the wake window.
+
 A stronger follower barely helps once the strap is in, because the gate
 then lags the line through Rb while the driver's mean output settles. Rb at
 60 ohm loaded the driver enough to lower the FF P1dB at ss_hot from 14.21 to
@@ -1569,9 +1581,14 @@ step) holds the drive bench's ``burst_error_10ns_db`` at every corner.
 
 The follower costs 2.2 mW of quiescent power at tt (63.8 to 66.1 mW,
 quiescent deck) and raises the sleep current at ff_hot from 0.12 to 0.46 uA,
-its own leakage with a grounded gate. The replica loop keeps 89 to 94 degrees
-of phase margin and 16.5 to 18.7 dB of gain margin (loop bench at tt, ss_cold
-and ff_cold), and the wake bench settles in 116 to 189 ns.
+its own leakage with a grounded gate.
+
+The planted fault that ties the Miller capacitor straight to VG_AB no longer
+fails the loop's phase-margin row: with the follower the loop keeps 65.8 to
+67.3 degrees with the fault (fault run of the CI run of revision 218e726). The
+fault stays as a listed miss in ``signoff/pending``, and a new planted fault
+(``tests/faults/narrow_mode_pullups.patch``) guards the mode-line pull-ups
+below through the stress bench's ``bank_vmin``.
 
 The model bench's transistor runs now start at -4 dBm instead of -8 dBm and
 stop one to two levels past each state's back-off point (FF -4 to 11 dBm, BO
@@ -1890,6 +1907,18 @@ it (%) and the PAE gain of BO (points):
      - 
      - 14.80, 15.1, **2.19**
      - 18.82, 22.8, **0.87**
+   * - c11: c8 with the primary at 1.55 nH and XCout 3.2 pF
+     - 18.23, 22.8, 3.76
+     - 14.63, 14.2, 3.04
+     - 18.72, 21.6, **2.19**
+   * - c12: c8 with the primary at 1.55 nH
+     - 18.01, 20.8, 4.63
+     - 
+     - 18.64, 20.3, 3.01
+   * - c13: c8 with the primary at 1.55 nH and XCout 3.34 pF
+     - 18.13, 21.8, 4.22
+     - 
+     - 18.69, 21.0, 2.61
    * - c8 (kept): input 200 ohm, Rb 77 ohm, follower
      - 18.14, 21.1, 4.57
      - 13.84, 11.3, 3.23
@@ -1909,7 +1938,11 @@ it (%) and the PAE gain of BO (points):
 
 Every change that helps FF at its P1dB (a higher or better tuned FF load, a
 more efficient network, a lower input power) also helps FF at the back-off
-point, so it narrows the main figure, which at ff_hot has 0.3 point left. The
+point, so it narrows the main figure, which at ff_hot has 0.3 point left.
+The primary at 1.55 nH with XCout at 3.2 pF (c11) met the row at tt with
+22.8% and raised ss_hot to 14.2% and 14.63 dBm, but left the main figure at
+2.19 points at ff_hot. Between c13 and c11, 22% at tt comes at about
+2.5 points at ff_hot, with no margin at either row, so the network is kept. The
 input termination helps both states' PAE and raised the main figure at ff_hot
 (2.71 to 2.80 points), so it is kept. A deeper BO current step took more from
 BO's gain than it saved. The driver's loads at 36 ohm and a narrower pair took
