@@ -182,12 +182,21 @@ def transistors(context, state):
     return levels, rows, impedances(folder)
 
 
+def model_levels(state):
+    """The drive sweep's levels up to the state's last transistor level.
+
+    Past it the fitted VDD current, a quadratic in the drive, is extrapolated and can turn negative.
+    """
+    return [level for level in MODEL_LEVELS if level <= LEVELS[state][-1]]
+
+
 def model_sweep(context, state, card):
-    points, stop = quiet_first(MODEL_LEVELS)
+    levels_dbm = model_levels(state)
+    points, stop = quiet_first(levels_dbm)
     name = f"model_{state}"
     context.run(name, model_deck(context, state, card, drive.trapezoid_sources(points), stop, drive.MAX_STEP))
     wave = drive.waveforms(rawfile.read_one(context.folder / name / "model.raw", "transient"))
-    return [drive.measure(wave, (index + 1) * LEVEL_LENGTH + drive.SETTLE) for index in range(len(MODEL_LEVELS))]
+    return [drive.measure(wave, (index + 1) * LEVEL_LENGTH + drive.SETTLE) for index in range(len(levels_dbm))]
 
 
 def two_tone(context, state, card, tone_dbm, name):
@@ -299,7 +308,7 @@ def main():
 
     sweep = []
     for state, transistor in (("ff", full), ("bo", backed)):
-        for source, levels_dbm, levels in (("model", MODEL_LEVELS, model[state]),
+        for source, levels_dbm, levels in (("model", model_levels(state), model[state]),
                                            ("transistor", LEVELS[state], transistor)):
             sweep += [{"source": source, "state": state, "source_dbm": level_dbm, "pout_dbm": level.pout_dbm,
                        "pin_dbm": level.pin_dbm, "pdc_mw": level.pdc * 1e3, "pae_pct": level.pae_pct,

@@ -17,7 +17,7 @@ lines through a gated path when EN rises.
 ::
 
    INP --+--[Cin]--+                 pa_core (drawn core)                                xfmr (lumped, k 0.8, Q 12)
-       100 ohm    driver --[Cc]--+-- M1 (lv, CS) -- M3 (hv, CG) --+-- DP ==+  +----------------- OUT -- 50 ohm
+       200 ohm    driver --[Cc]--+-- M1 (lv, CS) -- M3 (hv, CG) --+-- DP ==+  +----------------- OUT -- 50 ohm
    INN --+--[Cin]--+  (EN footer) |   Rb to VG_AB   gate caps, EN_B   |       |  | VDDPA   bank_secondary
                                   |   rsil+cmim drain to gate         +  bank_primary (C, SW, C)   (C, SW, 8C)
                                   +-- M2 ----------- M4 --------------+-- DN ==+
@@ -39,9 +39,10 @@ Pins
      - Description
    * - INP, INN
      - input
-     - 2.4 GHz from 100 ohm, at most 11 dBm available to stay within the
-       device ratings on the first drawn core (see Maximum drive)
-     - differential drive, terminated on chip in 100 ohm, AC coupled
+     - 2.4 GHz from 100 ohm (see Maximum drive for the level that keeps
+       every device within its rating)
+     - differential drive, terminated on chip in 200 ohm (return loss
+       7.5 to 8.2 dB at 2.4 GHz), AC coupled
    * - OUT
      - output
      - 50 ohm load
@@ -130,23 +131,25 @@ Load states
      - 0
      - off
      - on
-     - 37.1 ohm
+     - 31.4 ohm, with 14.4 mS of capacitive susceptance
      - 10 mA and 9.6 mA a side
    * - BO
      - VDDPA
      - on
      - off
-     - 49.3 ohm
+     - 51.8 ohm, with 1.7 mS of inductive susceptance
      - 0.8 and 0.75 of FF
 
-The drain load is the parallel resistance of what the transformer, the OUT
-bank and the 50 ohm load present across the drains at 2.4 GHz, from AC runs
-at tt on the extracted second core with the stage biased (design notes,
-network for the second core). While EN is high, the primary bank's switch
-rests at 0.9 VDDPA in FF and 0.1 VDDPA in BO through an 8 kohm divider between
-the two mode lines, and the secondary switch's ground side follows MODE_I
-through 2.1 kohm. With EN low both mode lines are low and the divider draws
-nothing.
+The drain load is the parallel resistance and susceptance of the core, the
+transformer, the OUT bank and the 50 ohm load across the drains at 2.4 GHz
+(run K). The stage's own 1.19 pF across the drains is not resonated out in FF,
+because the primary sets both states' susceptance together and a tuned FF
+would leave BO inductive and the load ratio lower (design notes, load of the
+full-power state). While EN is high, the primary bank's switch rests at
+0.9 VDDPA in FF and 0.1 VDDPA in BO through an 8 kohm divider between the two
+mode lines, which ctrl holds within 40 mV of VDDPA when high, and the
+secondary switch's ground side follows MODE_I through 2.1 kohm. With EN low
+both mode lines are low and the divider draws nothing.
 
 Sources of the figures
 ----------------------
@@ -162,10 +165,12 @@ are schematics with estimated wire loads.
 
    * - Run
      - Content
-   * - G
-     - Whole sign-off runs ``signoff run -j 1 signoff/pa_core.toml`` and ``signoff run signoff/stepload_pa.toml`` of revision 9a2b51c in CI, on a clean clone, with the second drawn core. The model figures come from its model bench, fitted at each corner to its own transistor levels.
-   * - H
-     - ``make efficiency`` on the cells of revision da348bb with the secondary bank's gate feed at 5 kohm (15 kohm in revision 9a2b51c), schematic and extracted second core, tt and ss_hot (design notes).
+   * - I
+     - Whole sign-off runs ``signoff run -j 1 signoff/pa_core.toml`` and ``signoff run signoff/stepload_pa.toml`` of revision 554970e in CI, on a clean clone, with the second drawn core. The model figures come from its model bench, fitted at each corner to its own transistor levels.
+   * - J
+     - ``make efficiency`` of revision 88524c2 (the circuits of revision 554970e), extracted second core, tt and ss_hot (design notes, where the power goes).
+   * - K
+     - AC runs at 2.4 GHz of the top level of revision 554970e at tt with the extracted core, stage biased: the admittance from DP to DN with the transformer and the 50 ohm load in place (design notes, load of the full-power state).
    * - C
      - ``make load-states`` (``scripts/load_states.py``) of revision 171b9d6, tt and ss_hot, on the first drawn core. Not repeated on the second core.
    * - D
@@ -182,7 +187,7 @@ pin. P1dB is the output power where the gain has fallen 1 dB below its value
 at the lowest level. The back-off point lies 4 dB of output power below the FF
 P1dB, in each state. Figures in bold miss the specification's limit.
 
-.. list-table:: Extracted core, run G
+.. list-table:: Extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -194,109 +199,123 @@ P1dB, in each state. Figures in bold miss the specification's limit.
      - ff_cold
    * - FF P1dB (dBm)
      - at least 15
-     - 18.43
-     - **14.21**
-     - 17.14
-     - 19.15
-     - 20.81
+     - 18.18
+     - **13.99**
+     - 16.90
+     - 18.88
+     - 20.57
    * - PAE at FF P1dB (%)
      - at least 22
-     - **20.5**
-     - **10.3**
-     - **19.1**
-     - **20.3**
-     - 27.2
+     - **21.4**
+     - **11.7**
+     - **19.8**
+     - **21.2**
+     - 27.4
    * - FF gain at -8 dBm (dB)
-     - 
-     - 9.48
-     - 6.88
-     - 10.16
-     - 9.16
-     - 11.99
+     -
+     - 12.56
+     - 9.96
+     - 13.31
+     - 12.19
+     - 15.05
    * - BO gain at -8 dBm (dB)
-     - 
-     - 9.95
-     - 8.20
-     - 11.44
-     - 8.64
-     - 11.43
+     -
+     - 13.16
+     - 11.37
+     - 14.76
+     - 11.81
+     - 14.64
    * - Input power at FF P1dB (dBm)
-     - 
-     - 9.95
-     - 8.33
-     - 7.97
-     - 10.99
-     - 9.82
+     -
+     - 6.63
+     - 5.03
+     - 4.59
+     - 7.69
+     - 6.53
    * - FF PAE at the back-off point (%)
-     - 
-     - 13.6
-     - 6.8
-     - 12.2
-     - 14.0
-     - 19.3
+     -
+     - 13.4
+     - 7.1
+     - 12.0
+     - 13.8
+     - 18.8
    * - BO PAE at the back-off point (%)
-     - 
-     - 18.4
+     -
+     - 18.0
      - 10.4
-     - 18.3
-     - 16.8
-     - 22.4
+     - 17.8
+     - 16.6
+     - 21.9
    * - PAE gain of BO (points)
      - at least 2.5
-     - 4.76
-     - 3.56
-     - 6.14
-     - 2.78
-     - 3.08
+     - 4.57
+     - 3.30
+     - 5.75
+     - 2.77
+     - 3.13
    * - BO compression at the back-off point (dB, negative is expansion)
      - below 1
-     - -2.56
-     - -1.78
-     - -2.35
-     - -2.50
-     - -2.38
+     - -2.08
+     - -1.45
+     - -1.65
+     - -2.16
+     - -1.84
    * - FF output less BO output at 16 dBm of drive (dB)
      - at least 0 (project)
-     - 0.27
-     - **-1.73**
-     - **-0.35**
-     - 0.56
+     - 0.28
+     - **-1.66**
+     - **-0.34**
+     - 0.57
      - 1.19
    * - VDDPA power at FF P1dB (mW)
-     - 
-     - 232.7
-     - 147.4
-     - 192.6
-     - 269.1
-     - 330.0
+     -
+     - 226.2
+     - 143.3
+     - 187.6
+     - 260.2
+     - 320.4
    * - VDD (driver) power at FF P1dB (mW)
-     - 
-     - 58.7
-     - 42.1
-     - 44.6
-     - 74.5
-     - 77.6
+     -
+     - 60.1
+     - 43.2
+     - 45.4
+     - 76.5
+     - 79.1
    * - Lowest drain voltage at FF P1dB (V)
-     - 
-     - 0.47
-     - 0.75
-     - 0.48
-     - 0.50
-     - 0.29
+     -
+     - 0.51
+     - 0.77
+     - 0.52
+     - 0.56
+     - 0.33
    * - Lowest M1 drain voltage at FF P1dB (V)
-     - 
+     -
+     - 0.27
      - 0.23
+     - 0.20
+     - 0.34
      - 0.22
-     - 0.18
-     - 0.29
-     - 0.18
    * - M1 gate amplitude at FF P1dB (V)
-     - 
-     - 0.369
-     - 0.330
-     - 0.334
-     - 0.397
+     -
+     - 0.360
+     - 0.322
+     - 0.325
      - 0.387
+     - 0.378
+   * - Input return loss at 2.4 GHz, FF (dB)
+     -
+     - 7.7
+     - 7.5
+     - 7.5
+     - 8.1
+     - 7.9
+   * - Input return loss at 2.4 GHz, BO (dB)
+     -
+     - 7.8
+     - 7.6
+     - 7.5
+     - 8.2
+     - 8.0
 
 The gain of both states rises by about 1 to 2 dB with drive before it
 compresses, as class AB does. At ss_hot and ss_cold BO delivers more output
@@ -307,10 +326,13 @@ Burst start
 -----------
 
 The drive bench steps the drive from zero to the ladder's level nearest the
-FF P1dB and holds it for 250 ns. The class-AB line collapses when the drive
-starts and recovers through the bias output, so the output starts low.
+FF P1dB and holds it for 250 ns. When the drive starts, the stage gates'
+rectified charge pulls the class-AB line down, and the bias block's 1.5 mA of
+pull-up (a 1.2 mA follower from VDD beside the 300 uA pull-up) restores it
+within a few nanoseconds. The project row holds the output within 0.5 dB of
+its settled value 10 ns after the step.
 
-.. list-table:: Extracted core, run G
+.. list-table:: Extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -321,40 +343,40 @@ starts and recovers through the bias output, so the output starts low.
      - ff_hot
      - ff_cold
    * - Drive level (dBm available)
-     - 
-     - 10
+     -
+     - 7
+     - 6
+     - 5
      - 8
-     - 8
-     - 11
-     - 10
-   * - Output short of its settled value 10 ns after the step (dB)
-     - 
-     - 9.5
-     - 8.6
-     - 10.0
-     - 8.5
-     - 8.5
+     - 7
+   * - Output against its settled value 10 ns after the step (dB, negative is above)
+     - within 0.5 (project)
+     - -0.02
+     - 0.29
+     - 0.21
+     - -0.15
+     - -0.16
    * - Step to output within 0.5 dB (ns)
-     - 
-     - 66
-     - 70
-     - 72
-     - 44
-     - 46
+     -
+     - 8.7
+     - 10.3
+     - 9.5
+     - 7.4
+     - 7.0
    * - Settled output (dBm)
-     - 
-     - 18.49
-     - 14.26
-     - 17.23
-     - 19.18
-     - 20.84
+     -
+     - 18.16
+     - 14.13
+     - 16.91
+     - 18.83
+     - 20.54
    * - Sweep's reading at the same level (dBm)
-     - 
-     - 18.42
-     - 14.11
-     - 17.12
-     - 19.14
-     - 20.82
+     -
+     - 18.13
+     - 14.06
+     - 16.83
+     - 18.83
+     - 20.55
 
 Load states without the current steps
 -------------------------------------
@@ -436,7 +458,7 @@ point (1.5 dB of output power). The bench runs the model with the same drive
 and compares PAE at the back-off point, then runs two tones 5 MHz apart with
 each tone 6 dB below the FF P1dB at the output.
 
-.. list-table:: Model against the extracted core, run G
+.. list-table:: Model against the extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -447,75 +469,75 @@ each tone 6 dB below the FF P1dB at the output.
      - ff_hot
      - ff_cold
    * - FF P1dB in the model bench's own levels (dBm)
-     - 
-     - 18.43
-     - 14.21
-     - 17.14
-     - 19.15
-     - 20.81
+     -
+     - 18.02
+     - 13.89
+     - 16.76
+     - 18.71
+     - 20.35
    * - FF PAE at the back-off point, transistors (%)
-     - 
-     - 13.62
-     - 6.81
-     - 12.16
-     - 14.05
-     - 19.33
+     -
+     - 13.08
+     - 6.99
+     - 11.77
+     - 13.48
+     - 18.27
    * - FF PAE at the back-off point, model (%)
-     - 
-     - 13.41
-     - 6.72
-     - 11.92
-     - 13.86
-     - 18.73
+     -
+     - 12.76
+     - 6.84
+     - 11.42
+     - 13.16
+     - 17.50
    * - FF model error (points)
      - at most 2
-     - 0.21
-     - 0.09
-     - 0.24
-     - 0.19
-     - 0.60
+     - 0.31
+     - 0.15
+     - 0.34
+     - 0.33
+     - 0.78
    * - BO PAE at the back-off point, transistors (%)
-     - 
-     - 18.38
-     - 10.37
-     - 18.30
-     - 16.83
-     - 22.41
+     -
+     - 17.57
+     - 10.25
+     - 17.38
+     - 16.23
+     - 21.45
    * - BO PAE at the back-off point, model (%)
-     - 
-     - 18.41
-     - 10.43
-     - 18.35
-     - 16.88
-     - 22.61
+     -
+     - 17.46
+     - 10.29
+     - 17.22
+     - 16.20
+     - 21.19
    * - BO model error (points)
      - at most 2
-     - 0.03
-     - 0.05
+     - 0.11
      - 0.04
-     - 0.05
-     - 0.19
+     - 0.16
+     - 0.02
+     - 0.26
    * - PAE gain of BO, model (points)
      - at least 2.5 (project)
-     - 5.01
+     - 4.70
+     - 3.45
+     - 5.79
+     - 3.05
      - 3.70
-     - 6.43
-     - 3.02
-     - 3.88
    * - IMD3, FF, each tone 6 dB below the FF P1dB (dBc)
      - at least 25 (stretch)
-     - 25.3
-     - 26.3
-     - 27.9
-     - **23.6**
-     - 25.7
+     - 29.9
+     - 31.0
+     - 32.8
+     - 28.1
+     - 30.5
    * - IMD3, BO, at the same tone power (dBc)
-     - 
-     - 23.1
-     - 46.7
-     - 26.6
-     - 22.2
-     - 18.5
+     -
+     - 23.5
+     - 36.9
+     - 28.0
+     - 20.9
+     - 16.1
 
 The FF P1dB of the model bench's own levels equals that of the drive bench.
 IMD3 is the weaker of the two third-order products against the mean of the
@@ -536,41 +558,41 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 23.9 (20.5)
-     - 12.1 (10.3)
-     - 22.1 (19.1)
-     - 23.0 (20.3)
-     - 32.7 (27.2)
+     - 23.9 (21.2)
+     - 13.1 (11.6)
+     - 21.6 (19.5)
+     - 24.1 (21.0)
+     - 32.1 (27.1)
    * - 2
-     - 18.1 (17.6)
-     - 9.2 (8.9)
-     - 16.3 (15.8)
-     - 18.5 (17.8)
-     - 25.1 (23.9)
+     - 17.6 (17.0)
+     - 9.5 (9.2)
+     - 15.7 (15.4)
+     - 18.0 (17.3)
+     - 23.8 (22.9)
    * - 4
-     - 13.4 (13.6)
-     - 6.7 (6.8)
-     - 11.9 (12.2)
-     - 13.9 (14.0)
-     - 18.7 (19.3)
+     - 12.8 (13.1)
+     - 6.8 (7.0)
+     - 11.4 (11.8)
+     - 13.2 (13.5)
+     - 17.5 (18.3)
    * - 6
-     - 9.8 (10.3)
-     - 4.8 (5.1)
-     - 8.6 (9.2)
-     - 10.2 (10.7)
-     - 13.8 (15.0)
+     - 9.2 (9.9)
+     - 4.9 (5.2)
+     - 8.2 (8.9)
+     - 9.5 (10.2)
+     - 12.7 (14.0)
    * - 8
-     - 7.0 (7.7)
-     - 3.4 (3.7)
-     - 6.2 (6.9)
-     - 7.3 (7.9)
-     - 10.0 (11.2)
+     - 6.6 (7.3)
+     - 3.4 (3.8)
+     - 5.9
+     - 6.8 (7.5)
+     - 9.2 (10.5)
    * - 10
-     - 5.0 (5.6)
-     - 2.4 (2.7)
-     - 4.4 (5.0)
-     - 5.2 (5.8)
-     - 7.2 (8.3)
+     - 4.7
+     - 2.4
+     - 4.2
+     - 4.8 (5.5)
+     - 6.6
 
 .. list-table:: BO
    :header-rows: 1
@@ -582,41 +604,41 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 25.1
-     - 17.9 (18.1)
-     - 29.1 (28.5)
-     - 20.0
-     - 14.6
+     - 27.3 (26.1)
+     - 18.0 (18.1)
+     - 30.1 (28.1)
+     - 8.2
+     - 24.9
    * - 2
-     - 23.1 (22.9)
-     - 13.9 (13.8)
-     - 23.9 (23.7)
-     - 20.6 (20.5)
-     - 26.2 (26.0)
+     - 22.9 (22.3)
+     - 13.8 (13.8)
+     - 23.2 (22.8)
+     - 20.6 (20.2)
+     - 26.9 (25.3)
    * - 4
-     - 18.4 (18.4)
-     - 10.4 (10.4)
-     - 18.3 (18.3)
-     - 16.9 (16.8)
-     - 22.6 (22.4)
+     - 17.5 (17.6)
+     - 10.3 (10.3)
+     - 17.2 (17.4)
+     - 16.2 (16.2)
+     - 21.2 (21.4)
    * - 6
-     - 13.9 (14.0)
-     - 7.6 (7.6)
-     - 13.6 (13.7)
-     - 13.0 (13.0)
-     - 17.7 (18.2)
+     - 12.8 (13.2)
+     - 7.5 (7.5)
+     - 12.5 (12.9)
+     - 12.1 (12.4)
+     - 15.9 (17.0)
    * - 8
-     - 10.2 (10.3)
-     - 5.4 (5.5)
-     - 9.8 (10.1)
-     - 9.7 (9.7)
-     - 13.3 (13.7)
+     - 9.2 (9.7)
+     - 5.3
+     - 8.9
+     - 8.8 (9.1)
+     - 11.7 (12.8)
    * - 10
-     - 7.3 (7.5)
-     - 3.8 (3.9)
-     - 6.9 (7.3)
-     - 7.0 (7.0)
-     - 9.7 (10.1)
+     - 6.5
+     - not measured
+     - not measured
+     - 6.3 (6.6)
+     - 8.4
 
 A cubic cannot follow class AB over the whole sweep. Fitted at the back-off
 point, the model stays within about 1.2 points of the transistors from 2 to
@@ -678,7 +700,7 @@ gate of either state is more than 5 mV from its value 3 us later, worst of the
 four cases. The power-up figure is taken with EN high while both supplies
 ramp in 1 us, from the end of the ramp.
 
-.. list-table:: Extracted core, run G
+.. list-table:: Extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -690,25 +712,25 @@ ramp in 1 us, from the end of the ramp.
      - ff_cold
    * - EN rising to class-AB gates within 5 mV (ns)
      - at most 300
-     - 152
-     - 182
-     - 198
-     - 127
-     - 127
+     - 144
+     - 236
+     - 189
+     - 116
+     - 120
    * - EN rising to cascode gates within 5 mV (ns)
      - at most 300
-     - 150
-     - 179
-     - 193
-     - 114
-     - 124
+     - 144
+     - 174
+     - 187
+     - 112
+     - 120
    * - Supply ramp end to cascode gates within 5 mV (ns)
      - at most 300 (project)
-     - 49.4
-     - 61.5
-     - 47.6
-     - 40.1
-     - 35.3
+     - 49.3
+     - 56.9
+     - 43.6
+     - 39.7
+     - 35.2
 
 The class-AB gates settle within 5 mV by the end of the supply ramp at every
 corner.
@@ -718,7 +740,7 @@ EN falling stops every branch. With no drive, EN falls with a 1 ns edge after
 5 kohm, so it stays on for about 40 ns while the cascode gates empty, and the
 supply current falls without a burst.
 
-.. list-table:: Extracted core, run G, worse of the two states
+.. list-table:: Extracted core, run I, worse of the two states
    :header-rows: 1
 
    * - Figure
@@ -729,36 +751,37 @@ supply current falls without a burst.
      - ff_hot
      - ff_cold
    * - EN falling to supply current at or below 2 uA (ns)
-     - 
+     -
      - 404
-     - 651
-     - 458
-     - 362
+     - 649
+     - 462
+     - 367
      - 261
    * - Largest supply current after EN falls over the quiescent current
      - at most 1.01 (project)
-     - 1.0018
+     - 1.0015
      - 1.0006
-     - 1.0008
-     - 1.0039
-     - 1.0064
+     - 1.0006
+     - 1.0034
+     - 1.0059
    * - Supply current just before EN falls, FF (mA)
-     - 
-     - 43.2
-     - 40.4
-     - 40.2
-     - 46.3
-     - 46.0
+     -
+     - 45.2
+     - 42.1
+     - 41.8
+     - 48.8
+     - 48.1
    * - Final current, EN low, FF (uA)
-     - 
-     - 0.015
-     - 0.009
-     - 0.002
-     - 0.133
-     - 0.018
+     -
+     - 0.025
+     - 0.020
+     - 0.005
+     - 0.476
+     - 0.022
 
 The 0.1 to 0.6% above the quiescent current is the control inverters' own
-switching current at the edge.
+switching current at the edge, with the mode-line gates' 100 um pull-ups on
+EN_B.
 
 MODE set-up
 -----------
@@ -767,7 +790,7 @@ MODE may change while the amplifier is driven. The MODE-step bench drives
 11 dBm, near the FF P1dB drive, steps MODE to BO at 200 ns and back to FF at
 500 ns, and watches the output and every bank switch's drain and source.
 
-.. list-table:: Extracted core, run G
+.. list-table:: Extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -778,37 +801,38 @@ MODE may change while the amplifier is driven. The MODE-step bench drives
      - ff_hot
      - ff_cold
    * - MODE to BO, output within 0.5 dB of its settled value (ns)
-     - 
-     - 140
-     - over 300
-     - over 300
-     - 94
-     - 99
+     -
+     - 96
+     - 146
+     - 151
+     - 67
+     - 81
    * - MODE to FF, output within 0.5 dB of its settled value (ns)
-     - 
+     -
      - over 300
      - over 300
-     - over 300
-     - 180
-     - 194
+     - 198
+     - 154
+     - 175
    * - Lowest bank switch node through both steps (V)
      - at least -0.3 (project)
-     - -0.281
-     - **-0.341**
-     - **-0.369**
-     - -0.296
-     - **-0.432**
+     - -0.196
+     - -0.114
+     - -0.179
+     - -0.204
+     - **-0.348**
 
 "Over 300" means that the output still drifted over the last 50 ns of the
-state's 300 ns. The MODE set-up time is therefore up to 200 ns at the fast
-corners and above 300 ns at the slow ones and at tt going back to FF, where
-the secondary switch's gate and ground side take the longest. The lowest bank
-node misses -0.3 V at three corners (``signoff/pending``).
+state's 300 ns. The MODE set-up time is therefore 67 to 151 ns into BO at
+every corner, 154 to 198 ns back into FF at ss_cold and the fast corners, and
+above 300 ns back into FF at tt and ss_hot, where the secondary switch's gate
+and ground side take the longest. The lowest bank node misses -0.3 V at
+ff_cold (``signoff/pending``).
 
 Supply current
 --------------
 
-.. list-table:: Extracted core, run G
+.. list-table:: Extracted core, run I
    :header-rows: 1
 
    * - Figure
@@ -816,18 +840,19 @@ Supply current
      - Value
    * - Quiescent power, EN high, no drive, worse state, tt, 20 mismatch samples (mW)
      - at most 80
-     - 58.2 to 66.5
+     - 62.2 to 69.9
    * - Current from both supplies, EN low, ff_hot, either state (uA)
      - at most 2
-     - 0.12
+     - 0.46
 
 The primary bank's 8 kohm rest divider draws about 0.22 mA from the mode lines
-while EN is high and nothing while EN is low.
+while EN is high and nothing while EN is low. The burst follower adds about
+2.2 mW of quiescent power at tt and 0.34 uA of leakage at ff_hot.
 
 Stability
 ---------
 
-.. list-table:: Run G, both states, 0.1 to 10 GHz
+.. list-table:: Run I, both states, 0.1 to 10 GHz
    :header-rows: 1
 
    * - Figure
@@ -839,124 +864,184 @@ Stability
      - ff_cold
    * - Rollett K, extracted
      - above 1
-     - 84
-     - 121
-     - 79
-     - 91
-     - 61
+     - 48
+     - 68
+     - 44
+     - 52
+     - 36
    * - Largest abs(Delta), extracted
      - below 1
-     - 0.62
-     - 0.59
-     - 0.64
-     - 0.61
-     - 0.64
+     - 0.69
+     - 0.68
+     - 0.71
+     - 0.68
+     - 0.70
    * - Rollett K, schematic
      - above 1
-     - 165
-     - 256
+     - 94
      - 146
-     - 185
-     - 102
+     - 82
+     - 105
+     - 61
    * - Largest abs(Delta), schematic
      - below 1
-     - 0.62
-     - 0.59
-     - 0.63
-     - 0.60
-     - 0.63
+     - 0.69
+     - 0.67
+     - 0.70
+     - 0.67
+     - 0.70
    * - Common-mode kick decay over 20 ns (dB)
      - at least 40 (project)
-     - 115
-     - 108
-     - 114
+     - 120
      - 117
-     - 119
+     - 120
+     - 121
+     - 122
    * - Class-AB replica loop phase margin, worse state (deg)
      - at least 45 (project)
-     - 73.9
-     - 73.9
-     - 84.2
-     - 64.9
-     - 73.0
+     - 92.3
+     - 93.8
+     - 94.2
+     - 86.0
+     - 89.6
    * - Class-AB replica loop gain margin, worse state (dB)
      - at least 10 (project)
+     - 18.1
+     - 18.7
+     - 16.5
+     - 19.8
      - 17.7
-     - 18.4
-     - 15.8
-     - 19.2
-     - 16.9
+   * - Lowest bank switch node at the top drive level (V)
+     - at least -0.3 (project)
+     - -0.203
+     - -0.110
+     - -0.175
+     - -0.216
+     - -0.298
 
-The two-port runs from the differential input (100 ohm) to OUT (50 ohm). The
-common-mode kick drives both drains with a 1 ns pulse, which the two-port
-cannot see.
+The two-port runs from the differential input (100 ohm) to OUT (50 ohm), and
+the input return loss in the RF performance table comes from its input
+reflection. The common-mode kick drives both drains with a 1 ns pulse, which
+the two-port cannot see. The lowest bank switch node is taken over 20 ns at
+the drive sweep's top level of 16 dBm in both states (stress bench).
 
 Efficiency at the FF P1dB
 -------------------------
 
-.. list-table:: Run H
+The table splits the supply power element by element at the FF P1dB and at
+the BO back-off point (4 dB of output below the FF P1dB), extracted core,
+run J.
+The primary winding's DC loss (6.6 mW at tt, 3.3 mW at ss_hot at the FF P1dB)
+is part of the stage's Pdc.
+
+.. list-table:: Run J
    :header-rows: 1
 
-   * - FF at its P1dB
-     - tt, schematic
-     - tt, extracted
-     - ss_hot, schematic
-     - ss_hot, extracted
-   * - P1dB (dBm)
-     - 18.96
-     - 18.43
-     - 15.03
-     - 14.21
-   * - PAE (%)
-     - 23.7
-     - 20.5
-     - 13.1
-     - 10.3
-   * - Driver Pdc (mW)
-     - 57.0
-     - 58.7
-     - 41.1
-     - 42.1
-   * - Stage Pdc (mW)
-     - 237.1
-     - 231.0
-     - 153.2
-     - 146.0
-   * - Bias Pdc (mW)
-     - 1.8
-     - 1.8
+   * - Term
+     - FF P1dB, tt
+     - FF P1dB, ss_hot
+     - BO back-off, tt
+     - BO back-off, ss_hot
+   * - Output (dBm)
+     - 18.18
+     - 13.99
+     - 14.22
+     - 10.02
+   * - Pdc, all supplies (mW)
+     - 286.3
+     - 186.5
+     - 142.1
+     - 91.2
+   * - Driver, VDD (mW)
+     - 58.0
+     - 41.6
+     - 37.2
+     - 26.2
+   * - Stage, transformer tap (mW)
+     - 224.4
+     - 141.8
+     - 101.1
+     - 62.0
+   * - Bias, control and IREF (mW)
+     - 4.0
+     - 3.1
+     - 3.8
+     - 3.0
+   * - RF out of the cascode drains (mW)
+     - 102.9
+     - 45.1
+     - 38.3
+     - 14.9
+   * - Stabiliser (mW)
+     - 1.3
+     - 0.5
+     - 0.8
+     - 0.2
+   * - bank_primary (mW)
+     - 0.6
+     - 0.5
+     - 0.7
+     - 0.5
+   * - Drain paths (mW)
+     - 2.4
      - 1.5
-     - 1.5
-   * - Power at the drains (mW)
-     - 119.5
-     - 106.6
-     - 57.2
-     - 47.9
-   * - Pout (mW)
-     - 78.7
-     - 69.6
-     - 31.8
-     - 26.4
-   * - Pin (mW)
-     - 8.6
-     - 9.9
-     - 6.2
-     - 6.9
-   * - Stage drain efficiency (%)
-     - 50.4
-     - 46.2
-     - 37.4
-     - 32.8
-   * - Network efficiency (%)
+     - 1.7
+     - 0.8
+   * - Primary winding half, each (mW)
+     - 4.1
+     - 2.1
+     - 2.9
+     - 1.1
+   * - Secondary winding (mW)
+     - 15.9
+     - 7.2
+     - 1.7
+     - 0.7
+   * - bank_secondary switch (mW)
+     - 6.1
+     - 4.8
+     - 0.5
+     - 0.2
+   * - bank_secondary feeds (mW)
+     - 1.0
+     - 0.4
+     - 0.1
+     - 0.1
+   * - Harmonics into the load (mW)
+     - 0.04
+     - 0.03
+     - 0.06
+     - 0.01
+   * - Fundamental into the load (mW)
      - 65.8
-     - 65.3
-     - 55.6
-     - 55.0
+     - 25.1
+     - 26.4
+     - 10.0
+   * - Input power (mW)
+     - 4.6
+     - 3.2
+     - 0.8
+     - 0.5
+   * - PAE (%)
+     - 21.4
+     - 11.7
+     - 18.0
+     - 10.4
+   * - Stage drain efficiency at the ports (%)
+     - 43.0
+     - 28.9
+     - 35.4
+     - 22.1
+   * - Network efficiency, ports to load (%)
+     - 68.2
+     - 61.1
+     - 73.9
+     - 73.3
 
 Drawn core
 ----------
 
-.. list-table:: Run G
+.. list-table:: Run I
    :header-rows: 1
 
    * - Figure
@@ -974,9 +1059,9 @@ Drawn core
    * - Wiring on each drain
      - 789 fF
    * - Core's transducer gain from 30 ohm a side into the transformer, FF, tt / ss_hot / ff_cold (dB)
-     - 5.87 / 3.85 / 7.69 (at least 3.5, project)
+     - 5.71 / 3.80 / 7.47 (at least 3.5, project)
    * - The same, BO (dB)
-     - 7.07 / 6.22 / 7.62 (at least 5, project)
+     - 6.86 / 6.09 / 7.38 (at least 5, project)
 
 .. image:: layout.png
 

@@ -1590,9 +1590,15 @@ fault stays as a listed miss in ``signoff/pending``, and a new planted fault
 (``tests/faults/narrow_mode_pullups.patch``) guards the mode-line pull-ups
 below through the stress bench's ``bank_vmin``.
 
-The model bench's transistor runs now start at -4 dBm instead of -8 dBm and
-stop one to two levels past each state's back-off point (FF -4 to 11 dBm, BO
--4 to 6 dBm), 27 levels instead of 38.
+With the line held, the model bench's transistor runs were shortened to start
+at -4 dBm and to stop one to two levels past each state's back-off point (FF
+-4 to 11 dBm, BO -4 to 6 dBm, 27 levels instead of 38). At ss_cold the fitted
+driver current then fell with drive and went negative at the model sweep's
+top, so the bench gave no figure (CI run of revision 218e726). With FF up to
+13 dBm again it ran at every corner, but under the planted swapped mode-line
+fault the same happened at ss_hot, and the fault went uncaught (CI run of
+revision 161764b). The runs start at -8 dBm again, as before, and CI's time
+is unchanged.
 
 MODE changes
 ------------
@@ -1844,19 +1850,21 @@ The core's own admittance from DP to DN (AC run at 2.4 GHz on the extracted
 core, stage biased, drains fed through ideal 1 uH chokes, bank_primary's
 capacitors removed) is 0.3 + j17.9 mS at tt (about 1.19 pF across the
 drains), and 0.26 to 0.45 + j17.7 to 18.2 mS over the five corners. With the
-network in place the drains see 32.0 + j14.2 mS in FF and 19.4 - j1.6 mS in
-BO at tt. BO is nearly real, but FF is capacitive. For a stage that runs out
+network in place the drains see 31.8 + j14.4 mS in FF and 19.3 - j1.7 mS in
+BO at tt (36.6 + j17.9 and 20.0 + j0.9 mS at ss_hot). BO is nearly real, but FF is capacitive. For a stage that runs out
 of current before its drains reach the knee, the output at a given current
-follows G / |Y|^2, which tuning FF out would raise by 0.78 dB. The primary
+follows G / |Y|^2, which tuning FF out would raise by 0.81 dB. The primary
 sets both states' susceptance together, so tuning FF out leaves BO
 inductive, and even with BO unchanged the power ratio of the two states,
-G / |Y|^2 in BO over FF, would fall from 1.96 to 1.64 at tt. A lumped sweep of the network (AC runs of both
+G / |Y|^2 in BO over FF, would fall from 1.97 to 1.64 at tt. A lumped sweep of the network (AC runs of both
 banks with the kit's switches at tt, ss_hot and ff_hot, the transformer with
 Q 12 and k 0.8, 0.26 ohm of drain path a side, and the core's admittance
-above) found no combination of primary, secondary, XCout, switch width and
-bank_primary capacitance that raises FF's G / |Y|^2 without lowering that
-ratio, and at ff_hot, where the ratio is lowest, the main figure has only
-0.3 point of margin. The best network efficiency for a ratio of at least 1.6
+above) raised FF's G / |Y|^2 by more than a few percent only with a lower
+ratio, except with a larger primary. That ratio does not carry the whole main
+figure, though: c11 below (primary 1.55 nH, XCout 3.2 pF) kept it at ff_hot by
+the sweep's numbers and still lost 0.6 point of main figure there on the drive
+bench, because FF's own PAE at the back-off point rose with its load. At
+ff_hot the main figure has only 0.3 point of margin. The best network efficiency for a ratio of at least 1.6
 at ss_hot was 74% at tt and 70% at ss_hot in FF (secondary 1.6 to 1.7 nH,
 XCout 2.65 pF, a 3.6 to 4.5 mm switch), against 69% and 63% for the network
 kept. Those networks lowered the ratio at tt and ff_hot, and the drive bench
@@ -1945,9 +1953,9 @@ The primary at 1.55 nH with XCout at 3.2 pF (c11) met the row at tt with
 2.5 points at ff_hot, with no margin at either row, so the network is kept. The
 input termination helps both states' PAE and raised the main figure at ff_hot
 (2.71 to 2.80 points), so it is kept. A deeper BO current step took more from
-BO's gain than it saved. The driver's loads at 36 ohm and a narrower pair took
-5 to 8 mW off the driver but lost 0.8 and 0.1 dB of P1dB and 1.1 and 0.3
-points of PAE.
+BO's gain than it saved. The driver's loads at 36 ohm took 7.6 mW off the
+driver at tt and 5.4 mW at ss_hot but lost 0.8 dB of P1dB and 1.3 points of
+PAE at tt. A 480 um pair took 0.3 mW off at ss_hot and lost 0.2 point there.
 
 At ss_hot the row is out of reach on these terms. With every target of the
 plan met at once (network 70%, driver 34 mW, bias 3.1 mW, input 2 mW) and the

@@ -565,8 +565,8 @@ mode-line level). No independent review was held for them.
      - Stress bench (project row ``bank_vmin``), MODE-step bench.
    * - E3
      - FF's load is capacitive.
-     - At tt the drains see 32.0 + j14.2 mS in FF and 19.4 - j1.6 mS in BO.
-       Tuning FF out would give 0.78 dB more output at the same current but
+     - At tt the drains see 31.8 + j14.4 mS in FF and 19.3 - j1.7 mS in BO.
+       Tuning FF out would give 0.81 dB more output at the same current but
        takes the load ratio that the main figure needs at ff_hot (0.3 point
        of margin).
      - Holds PAE at the FF P1dB below its limit at tt.
@@ -600,7 +600,7 @@ mode-line level). No independent review was held for them.
      - The driver runs at its gate-charge floor.
      - 58.0 mW at tt and 41.6 mW at ss_hot at the FF P1dB against 45 and
        34 mW. Loads of 36 ohm took 7.6 mW off at tt but 0.8 dB of P1dB; a
-       480 um pair took 0.2 point of PAE at ss_hot.
+       480 um pair took only 0.3 mW off at ss_hot and 0.2 point of PAE.
      - Holds PAE at the FF P1dB down.
      - None kept; the driver is unchanged.
      - ``make efficiency`` (driver Pdc at P1dB).

@@ -12,7 +12,7 @@ driver and class-AB currents through the bias block.
 
 ```
  INP --+--[Cin]--+                 pa_core (drawn core)                                xfmr (lumped, k 0.8, Q 12)
-     100 ohm    driver --[Cc]--+-- M1 (lv, CS) -- M3 (hv, CG) --+-- DP ==+  +----------------- OUT -- 50 ohm
+     200 ohm    driver --[Cc]--+-- M1 (lv, CS) -- M3 (hv, CG) --+-- DP ==+  +----------------- OUT -- 50 ohm
  INN --+--[Cin]--+  (EN footer) |   Rb to VG_AB   gate caps, EN_B   |       |  | VDDPA   bank_secondary
                                 |   rsil+cmim drain to gate         +  bank_primary (C, SW, C)   (C, SW, 8C)
                                 +-- M2 ----------- M4 --------------+-- DN ==+
@@ -22,7 +22,7 @@ driver and class-AB currents through the bias block.
 ## Results
 
 The figures below come from the whole sign-off run
-`signoff run signoff/stepload_pa.toml` of revision 9a2b51c in CI, on a clean
+`signoff run signoff/stepload_pa.toml` of revision 554970e in CI, on a clean
 clone, with the drawn core as its extracted netlist (capacitance only, one
 instance a schematic device, with the drawn buses' resistance at its ports)
 and the other blocks as schematics. The model rows come from the model bench
@@ -32,44 +32,47 @@ netlist. Bold figures miss their limit and stand in `signoff/pending`.
 
 | Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Output P1dB, FF | dBm | at least 15 | 18.43 | **14.21** | 17.14 | 19.15 | 20.81 |
-| PAE at FF P1dB | % | at least 22 | **20.5** | **10.3** | **19.1** | **20.3** | 27.2 |
-| PAE gain of BO at 4 dB below FF P1dB | points | at least 2.5 | 4.76 | 3.56 | 6.15 | 2.78 | 3.08 |
-| BO compression there (negative: expansion) | dB | at most 1 | -2.56 | -1.78 | -2.35 | -2.50 | -2.38 |
-| FF over BO at the top drive level (project row) | dB | at least 0 | 0.27 | **-1.73** | **-0.35** | 0.56 | 1.19 |
-| Small-signal gain, FF, pins to OUT | dB | | 9.48 | 6.88 | 10.16 | 9.16 | 11.99 |
-| Rollett K, 0.1 to 10 GHz, both states, extracted |  | above 1 | 84 | 121 | 79 | 91 | 61 |
-| Largest abs(Delta), both states, extracted |  | below 1 | 0.62 | 0.59 | 0.64 | 0.61 | 0.64 |
-| Rollett K, schematic with wire loads |  | above 1 | 165 | 256 | 146 | 185 | 102 |
-| Largest abs(Delta), schematic with wire loads |  | below 1 | 0.62 | 0.59 | 0.63 | 0.60 | 0.63 |
-| Class-AB gates within 5 mV after EN rises | ns | at most 300 | 152 | 182 | 198 | 127 | 127 |
-| Cascode gates within 5 mV after EN rises | ns | at most 300 | 150 | 179 | 193 | 114 | 124 |
-| Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.12 |  |
-| EN falling to supply current of 2 uA or less | ns |  | 404 | 651 | 458 | 362 | 261 |
-| Largest supply current after EN falls over the quiescent current (project row) |  | at most 1.01 | 1.002 | 1.001 | 1.001 | 1.004 | 1.006 |
-| Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 58.2 to 66.5 |  |  |  |  |
-| Replica loop phase margin, worse state (project row) | deg | at least 45 | 73.9 | 73.9 | 84.2 | 64.9 | 73.0 |
-| Replica loop gain margin, worse state (project row) | dB | at least 10 | 17.7 | 18.4 | 15.8 | 19.2 | 16.9 |
-| Cascode gates within 5 mV after a 1 us supply ramp (project row) | ns | at most 300 | 49.4 | 61.6 | 47.6 | 40.1 | 35.3 |
-| Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 115 | 108 | 115 | 117 | 119 |
-| Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | -0.060 | -0.014 | -0.047 | -0.071 | -0.124 |
-| Lowest bank switch node through MODE steps under drive (project row) | V | at least -0.3 | -0.281 | **-0.341** | **-0.370** | -0.296 | **-0.432** |
-| Output within 0.5 dB after MODE to BO, and back to FF | ns | | 140, over 300 | over 300, over 300 | over 300, over 300 | 94, 180 | 99, 195 |
-| Output short of its settled value 10 ns after drive starts | dB | | 9.5 | 8.6 | 10.0 | 8.5 | 8.5 |
-| Drive start to output within 0.5 dB | ns | | 66 | 70 | 72 | 44 | 46 |
-| Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.37** | **1.44** | **1.48** | **1.41** | **1.37** |
-| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.21 | 0.09 | 0.24 | 0.19 | 0.60 |
-| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.03 | 0.05 | 0.05 | 0.05 | 0.19 |
-| PAE gain of BO from the model (project row) | points | at least 2.5 | 5.01 | 3.70 | 6.43 | 3.02 | 3.88 |
-| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 25.3 | 26.3 | 27.9 | **23.6** | 25.7 |
+| Output P1dB, FF | dBm | at least 15 | 18.18 | **13.99** | 16.90 | 18.88 | 20.57 |
+| PAE at FF P1dB | % | at least 22 | **21.4** | **11.7** | **19.8** | **21.2** | 27.4 |
+| PAE gain of BO at 4 dB below FF P1dB | points | at least 2.5 | 4.57 | 3.30 | 5.75 | 2.77 | 3.13 |
+| BO compression there (negative: expansion) | dB | at most 1 | -2.08 | -1.45 | -1.65 | -2.16 | -1.84 |
+| FF over BO at the top drive level (project row) | dB | at least 0 | 0.28 | **-1.66** | **-0.34** | 0.57 | 1.19 |
+| Small-signal gain, FF, pins to OUT | dB |  | 12.56 | 9.96 | 13.31 | 12.19 | 15.05 |
+| Input return loss at 2.4 GHz, FF / BO | dB |  | 7.7 / 7.8 | 7.5 / 7.6 | 7.5 / 7.5 | 8.1 / 8.2 | 7.9 / 8.0 |
+| Rollett K, 0.1 to 10 GHz, both states, extracted |  | above 1 | 48 | 68 | 44 | 52 | 36 |
+| Largest abs(Delta), both states, extracted |  | below 1 | 0.69 | 0.68 | 0.71 | 0.68 | 0.70 |
+| Rollett K, schematic with wire loads |  | above 1 | 94 | 146 | 82 | 105 | 61 |
+| Largest abs(Delta), schematic with wire loads |  | below 1 | 0.69 | 0.67 | 0.70 | 0.67 | 0.70 |
+| Class-AB gates within 5 mV after EN rises | ns | at most 300 | 144 | 236 | 189 | 116 | 120 |
+| Cascode gates within 5 mV after EN rises | ns | at most 300 | 144 | 174 | 187 | 112 | 120 |
+| Supply current, EN low (ff_hot only) | uA | at most 2 |  |  |  | 0.46 |  |
+| EN falling to supply current of 2 uA or less | ns |  | 404 | 649 | 462 | 367 | 261 |
+| Largest supply current after EN falls over the quiescent current (project row) |  | at most 1.01 | 1.002 | 1.001 | 1.001 | 1.003 | 1.006 |
+| Quiescent power, 20 mismatch samples (tt only) | mW | at most 80 | 62.2 to 69.9 |  |  |  |  |
+| Replica loop phase margin, worse state (project row) | deg | at least 45 | 92.3 | 93.8 | 94.2 | 86.0 | 89.6 |
+| Replica loop gain margin, worse state (project row) | dB | at least 10 | 18.1 | 18.7 | 16.5 | 19.8 | 17.7 |
+| Cascode gates within 5 mV after a 1 us supply ramp (project row) | ns | at most 300 | 49.3 | 56.9 | 43.6 | 39.7 | 35.2 |
+| Common-mode kick decay over 20 ns (project row) | dB | at least 40 | 120 | 117 | 120 | 121 | 122 |
+| Lowest bank switch node at the top drive level (project row) | V | at least -0.3 | -0.203 | -0.110 | -0.175 | -0.216 | -0.298 |
+| Lowest bank switch node through MODE steps under drive (project row) | V | at least -0.3 | -0.196 | -0.114 | -0.179 | -0.204 | **-0.348** |
+| Output within 0.5 dB after MODE to BO, and back to FF | ns |  | 96, over 300 | 146, over 300 | 151, 198 | 67, 154 | 81, 175 |
+| Output against its settled value 10 ns after drive starts (project row) | dB | within 0.5 | 0.02 | 0.29 | 0.21 | 0.15 | 0.16 |
+| Drive start to output within 0.5 dB | ns |  | 8.7 | 10.3 | 9.5 | 7.4 | 7.0 |
+| Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.68** | **1.79** | **1.82** | **1.69** | **1.64** |
+| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.31 | 0.15 | 0.34 | 0.33 | 0.78 |
+| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.11 | 0.04 | 0.16 | 0.02 | 0.26 |
+| PAE gain of BO from the model (project row) | points | at least 2.5 | 4.70 | 3.45 | 5.79 | 3.05 | 3.70 |
+| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 29.9 | 31.0 | 32.8 | 28.1 | 30.5 |
 
 "Over 300" means the output still drifted over the last 50 ns of the 300 ns
 that the MODE-step bench holds each state. The pa_core sign-off of the same
 CI run (`signoff run -j 1 signoff/pa_core.toml`) ends in SIGNOFF OPEN: DRC
 clean, LVS matched, its layout fault caught, the core's gain from 30 ohm a
-side into the transformer 5.87, 3.85 and 7.69 dB in FF and 7.07, 6.22 and
-7.62 dB in BO at tt, ss_hot and ff_cold (rows at least 3.5 and 5 dB), and its
-area row (202,662 um2 against 120,000) pending.
+side into the transformer 5.71, 3.80 and 7.47 dB in FF and 6.86, 6.09 and
+7.38 dB in BO at tt, ss_hot and ff_cold (rows at least 3.5 and 5 dB), and its
+area row (202,662 um2 against 120,000) pending. PAE at the FF P1dB misses at
+four corners; at ss_hot it is out of reach on the specified transformer and
+supplies (`doc/design_notes.rst`, PAE at the full-power P1dB).
 
 ![Drive sweep at tt](doc/drive_tt.png)
 
@@ -78,7 +81,7 @@ area row (202,662 um2 against 120,000) pending.
 ![Wake-up at tt](doc/wake_tt.png)
 
 The plots are drawn by `scripts/plot_curves.py` (`make plots`, which needs
-matplotlib) from the whole sign-off run of revision 9a2b51c at tt on the
+matplotlib) from the whole sign-off run of revision 554970e at tt on the
 extracted core: the drive sweep, the wake-up and the model's PAE in back-off.
 
 The drive bench's two method checks (`make drive-checks`, schematic, tt) are
@@ -90,7 +93,7 @@ for 200 ns, and the trapezoid drive against a sine. They ran on revision
 
 | Pin | Direction | Description |
 |---|---|---|
-| INP, INN | input | differential 2.4 GHz drive, 100 ohm terminated on chip, AC coupled |
+| INP, INN | input | differential 2.4 GHz drive from 100 ohm, 200 ohm terminated on chip (return loss 7.5 to 8.2 dB), AC coupled |
 | OUT | output | transformer secondary, single-ended into 50 ohm |
 | EN | input | enable, 0 to VDDPA; low cuts every branch and pulls the gate lines to GND |
 | MODE | input | load state, 0 to VDDPA; low is FF, high is BO |
@@ -103,14 +106,14 @@ for 200 ns, and the trapezoid drive against a sine. They ran on revision
 
 | State | MODE | bank_primary | bank_secondary | Drain load at 2.4 GHz | Driver, class-AB current |
 |---|---|---|---|---|---|
-| FF | 0 | off | on | 37.1 ohm | 10 mA a side at rest (class AB), 9.6 mA a side |
-| BO | VDDPA | on | off | 49.3 ohm | 0.8 and 0.75 of FF |
+| FF | 0 | off | on | 31.4 ohm, 14.4 mS capacitive | 10 mA a side at rest (class AB), 9.6 mA a side |
+| BO | VDDPA | on | off | 51.8 ohm, 1.7 mS inductive | 0.8 and 0.75 of FF |
 
-The drain load is the parallel resistance of what the transformer (1.36 nH a
-winding), the OUT bank and the 50 ohm load present across the drains at
-2.4 GHz, from AC runs at tt on the extracted second core with the stage biased
-(design notes, network for the second core). The currents come from the bias
-block's replica ratios.
+The drain load is the parallel resistance and susceptance of the core, the
+transformer (1.36 nH a winding), the OUT bank and the 50 ohm load across the
+drains at 2.4 GHz, from AC runs at tt on the extracted second core with the
+stage biased (design notes, load of the full-power state). The currents come
+from the bias block's replica ratios.
 
 ## Drawn core
 
@@ -140,7 +143,7 @@ the centre line above the stage between its two caps, bank_secondary above
 it, and bank_secondary's four ground-side caps at the sides. A TopMetal1 ring
 carries VSS.
 
-The figures below come from the pa_core sign-off run of revision 9a2b51c in CI
+The figures below come from the pa_core sign-off run of revision 554970e in CI
 (`signoff run -j 1 signoff/pa_core.toml`), the wiring capacitance from
 `make parasitics` and the path resistances that the script wrote.
 
@@ -204,7 +207,7 @@ Longer jobs run outside CI, and their results are kept in the docs:
 | Target | Runs | Results in |
 |---|---|---|
 | `make drive-checks` | the drive bench's method checks at tt, schematic | design notes |
-| `make efficiency` | the supply power split at the FF P1dB, tt and ss_hot, schematic and extracted (four runs side by side, about 8 minutes on 8 cores) | design notes |
+| `make efficiency` | the supply power split element by element at the FF P1dB and at the BO back-off point, tt and ss_hot, extracted (two runs of two threads side by side, about 8 minutes) | design notes, datasheet |
 | `make load-states` | both load states with the bias held at FF's currents, tt and ss_hot, extracted (about 20 minutes) | datasheet |
 | `make parasitics` | the wiring capacitance of pa_core's gate, cascode source and drain nets from the extracted netlist | design notes |
 | `make rating-drive` | the largest drive that keeps every device within its rating, every corner, extracted | datasheet |
