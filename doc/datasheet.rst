@@ -166,15 +166,15 @@ are schematics with estimated wire loads.
    * - Run
      - Content
    * - I
-     - Whole sign-off runs ``signoff run -j 1 signoff/pa_core.toml`` and ``signoff run signoff/stepload_pa.toml`` of revision 554970e in CI, on a clean clone, with the second drawn core. The model figures come from its model bench, fitted at each corner to its own transistor levels.
+     - Whole sign-off runs ``signoff run -j 1 signoff/pa_core.toml`` and ``signoff run signoff/stepload_pa.toml`` of revision 04478a2 in CI, on a clean clone, with the second drawn core. The model figures come from its model bench, fitted at each corner to its own transistor levels.
    * - J
-     - ``make efficiency`` of revision 88524c2 (the circuits of revision 554970e), extracted second core, tt and ss_hot (design notes, where the power goes).
+     - ``make efficiency`` of revision 88524c2 (the circuits of revision 04478a2), extracted second core, tt and ss_hot (design notes, where the power goes).
    * - K
-     - AC runs at 2.4 GHz of the top level of revision 554970e at tt with the extracted core, stage biased: the admittance from DP to DN with the transformer and the 50 ohm load in place (design notes, load of the full-power state).
+     - AC runs at 2.4 GHz of the top level of revision 04478a2 at tt with the extracted core, stage biased: the admittance from DP to DN with the transformer and the 50 ohm load in place (design notes, load of the full-power state).
    * - C
      - ``make load-states`` (``scripts/load_states.py``) of revision 171b9d6, tt and ss_hot, on the first drawn core. Not repeated on the second core.
    * - D
-     - ``scripts/rating_drive.py`` at every corner on the first drawn core, with the files of revision 8b8f3d4. The driver, whose input pair sets the limit, has not changed since, apart from its footer's gate. Not repeated on the second core.
+     - ``make rating-drive`` (``scripts/rating_drive.py``) at every corner on the extracted second core, revision 04478a2 (the circuits of run I).
 
 RF performance
 --------------
@@ -455,8 +455,9 @@ transformer's ports give the core's own admittance at the drains and at OUT.
 and kpa from the rise of the VDDPA current, kdd1 and kdd2 from the rise of
 the VDD current, and the input admittance, each weighted around the back-off
 point (1.5 dB of output power). The bench runs the model with the same drive
-and compares PAE at the back-off point, then runs two tones 5 MHz apart with
-each tone 6 dB below the FF P1dB at the output.
+up to each state's last transistor level, so the fitted currents are not
+extrapolated, and compares PAE at the back-off point, then runs two tones
+5 MHz apart with each tone 6 dB below the FF P1dB at the output.
 
 .. list-table:: Model against the extracted core, run I
    :header-rows: 1
@@ -470,74 +471,74 @@ each tone 6 dB below the FF P1dB at the output.
      - ff_cold
    * - FF P1dB in the model bench's own levels (dBm)
      -
-     - 18.02
-     - 13.89
-     - 16.76
-     - 18.71
-     - 20.35
+     - 18.18
+     - 13.99
+     - 16.90
+     - 18.88
+     - 20.57
    * - FF PAE at the back-off point, transistors (%)
      -
-     - 13.08
-     - 6.99
-     - 11.77
-     - 13.48
-     - 18.27
+     - 13.39
+     - 7.10
+     - 12.00
+     - 13.80
+     - 18.77
    * - FF PAE at the back-off point, model (%)
      -
-     - 12.76
-     - 6.84
-     - 11.42
-     - 13.16
-     - 17.50
+     - 13.03
+     - 6.94
+     - 11.62
+     - 13.42
+     - 17.88
    * - FF model error (points)
      - at most 2
-     - 0.31
-     - 0.15
-     - 0.34
-     - 0.33
-     - 0.78
+     - 0.37
+     - 0.16
+     - 0.39
+     - 0.38
+     - 0.89
    * - BO PAE at the back-off point, transistors (%)
      -
-     - 17.57
-     - 10.25
-     - 17.38
-     - 16.23
-     - 21.45
+     - 17.96
+     - 10.40
+     - 17.76
+     - 16.57
+     - 21.90
    * - BO PAE at the back-off point, model (%)
      -
-     - 17.46
-     - 10.29
-     - 17.22
-     - 16.20
-     - 21.19
+     - 17.83
+     - 10.45
+     - 17.66
+     - 16.55
+     - 21.66
    * - BO model error (points)
      - at most 2
-     - 0.11
-     - 0.04
-     - 0.16
+     - 0.13
+     - 0.05
+     - 0.10
      - 0.02
-     - 0.26
+     - 0.23
    * - PAE gain of BO, model (points)
      - at least 2.5 (project)
-     - 4.70
-     - 3.45
-     - 5.79
-     - 3.05
-     - 3.70
+     - 4.80
+     - 3.51
+     - 6.04
+     - 3.12
+     - 3.78
    * - IMD3, FF, each tone 6 dB below the FF P1dB (dBc)
      - at least 25 (stretch)
+     - 29.4
+     - 30.8
+     - 32.2
+     - 27.6
      - 29.9
-     - 31.0
-     - 32.8
-     - 28.1
-     - 30.5
    * - IMD3, BO, at the same tone power (dBc)
      -
-     - 23.5
-     - 36.9
-     - 28.0
-     - 20.9
-     - 16.1
+     - 22.6
+     - 39.4
+     - 27.4
+     - 19.5
+     - 16.0
 
 The FF P1dB of the model bench's own levels equals that of the drive bench.
 IMD3 is the weaker of the two third-order products against the mean of the
@@ -546,7 +547,7 @@ target.
 
 PAE at each 2 dB step below the FF P1dB, in %, from the model, with the
 transistor levels' own figure in parentheses where the sweep reaches it
-(run G):
+(run I):
 
 .. list-table:: FF
    :header-rows: 1
@@ -558,41 +559,41 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 23.9 (21.2)
-     - 13.1 (11.6)
-     - 21.6 (19.5)
-     - 24.1 (21.0)
-     - 32.1 (27.1)
+     - 24.3 (21.4)
+     - 13.3 (11.7)
+     - 22.0 (19.8)
+     - 24.6 (21.2)
+     - 32.8 (27.4)
    * - 2
-     - 17.6 (17.0)
-     - 9.5 (9.2)
-     - 15.7 (15.4)
-     - 18.0 (17.3)
-     - 23.8 (22.9)
+     - 17.9 (17.4)
+     - 9.7 (9.4)
+     - 16.0 (15.7)
+     - 18.3 (17.7)
+     - 24.4 (23.4)
    * - 4
-     - 12.8 (13.1)
-     - 6.8 (7.0)
-     - 11.4 (11.8)
-     - 13.2 (13.5)
-     - 17.5 (18.3)
+     - 13.0 (13.4)
+     - 6.9 (7.1)
+     - 11.6 (12.0)
+     - 13.4 (13.8)
+     - 17.9 (18.8)
    * - 6
-     - 9.2 (9.9)
-     - 4.9 (5.2)
-     - 8.2 (8.9)
-     - 9.5 (10.2)
-     - 12.7 (14.0)
+     - 9.4 (10.1)
+     - 4.9 (5.3)
+     - 8.4 (9.0)
+     - 9.7 (10.4)
+     - 13.0 (14.4)
    * - 8
-     - 6.6 (7.3)
-     - 3.4 (3.8)
-     - 5.9
-     - 6.8 (7.5)
-     - 9.2 (10.5)
+     - 6.7 (7.5)
+     - 3.5 (3.8)
+     - 6.0 (6.7)
+     - 6.9 (7.7)
+     - 9.4 (10.8)
    * - 10
-     - 4.7
-     - 2.4
-     - 4.2
      - 4.8 (5.5)
-     - 6.6
+     - 2.4 (2.7)
+     - 4.2 (4.9)
+     - 4.9 (5.6)
+     - 6.7 (7.9)
 
 .. list-table:: BO
    :header-rows: 1
@@ -604,47 +605,48 @@ transistor levels' own figure in parentheses where the sweep reaches it
      - ff_hot
      - ff_cold
    * - 0
-     - 27.3 (26.1)
-     - 18.0 (18.1)
-     - 30.1 (28.1)
-     - 8.2
-     - 24.9
+     - 26.9
+     - 18.2 (18.4)
+     - 30.7 (28.4)
+     - not measured
+     - not measured
    * - 2
-     - 22.9 (22.3)
-     - 13.8 (13.8)
-     - 23.2 (22.8)
-     - 20.6 (20.2)
-     - 26.9 (25.3)
+     - 23.4 (22.7)
+     - 14.0 (14.0)
+     - 23.8 (23.2)
+     - 21.0 (20.5)
+     - 27.3 (25.7)
    * - 4
-     - 17.5 (17.6)
-     - 10.3 (10.3)
-     - 17.2 (17.4)
-     - 16.2 (16.2)
-     - 21.2 (21.4)
+     - 17.8 (18.0)
+     - 10.5 (10.4)
+     - 17.7 (17.8)
+     - 16.5 (16.6)
+     - 21.7 (21.9)
    * - 6
-     - 12.8 (13.2)
-     - 7.5 (7.5)
-     - 12.5 (12.9)
-     - 12.1 (12.4)
-     - 15.9 (17.0)
+     - 13.1 (13.5)
+     - 7.6 (7.6)
+     - 12.8 (13.3)
+     - 12.4 (12.7)
+     - 16.3 (17.5)
    * - 8
-     - 9.2 (9.7)
-     - 5.3
-     - 8.9
-     - 8.8 (9.1)
-     - 11.7 (12.8)
+     - 9.4 (10.0)
+     - 5.4 (5.4)
+     - 9.1 (9.7)
+     - 9.0 (9.3)
+     - 11.9 (13.2)
    * - 10
-     - 6.5
+     - 6.7 (7.2)
      - not measured
      - not measured
-     - 6.3 (6.6)
-     - 8.4
+     - 6.4 (6.8)
+     - 8.6 (9.7)
 
 A cubic cannot follow class AB over the whole sweep. Fitted at the back-off
-point, the model stays within about 1.2 points of the transistors from 2 to
-10 dB below P1dB, and overestimates PAE at P1dB by 1.8 to 5.5 points. At
-ff_cold BO does not reach the FF P1dB output in the model's sweep, so its
-0 dB figure there is the model's last level.
+point, the model stays within about 1.7 points of the transistors from 2 to
+8 dB below P1dB, and overestimates PAE at P1dB by 1.6 to 5.3 points. The
+model's sweep stops at each state's last transistor level (13 dBm in FF,
+7 dBm in BO), so at ff_hot and ff_cold BO does not reach the FF P1dB output
+and has no 0 dB figure.
 
 Maximum drive
 -------------
@@ -654,42 +656,39 @@ repeated at lower source levels to find the largest available drive at which
 every device's peak terminal voltage stays within the kit's operating rating
 (``make rating-drive``, run D): 2 dB steps down from 16 dBm, then 1 dB steps.
 The ratings are those of the SG13G2 Process Specification, sections 2.1, 2.2,
-2.4 and 2.5 (1.65 V for sg13_lv, 3.3 V for sg13_hv). At every corner the
-driver's input pair sets the limit, not the power stage.
+2.4 and 2.5 (1.65 V for sg13_lv, 3.3 V for sg13_hv).
 
-.. list-table:: First drawn core, run D
+.. list-table:: Extracted core, run D
    :header-rows: 1
 
    * - Corner
      - Largest drive within rating (dBm)
-     - Peak over rating there
-     - Worst device and terminal pair
+     - Worst device and terminal pair one step above
    * - tt
-     - 12
-     - 0.989
+     - 9
      - driver input device, gate to drain (BO)
    * - ss_hot
-     - 11
-     - 0.960
-     - driver input device, gate to source (FF)
+     - 9
+     - driver input device
    * - ss_cold
-     - 11
-     - 0.994
+     - 8
      - driver input device, gate to source (FF)
    * - ff_hot
-     - 11
-     - 0.994
+     - 8
      - driver input device, gate to drain (BO)
    * - ff_cold
-     - 11
-     - 0.954
-     - driver input device, gate to drain (BO)
+     - 3
+     - bank_secondary's switch, gate to drain (BO)
 
-The largest available drive at which every device stays within its rating at
-every corner of the first drawn core is therefore 11 dBm from 100 ohm. On the
-second core the input power at the FF P1dB is 8.0 to 11.0 dBm (run G), and the
-drive sweep's top level of 16 dBm exceeds the limit by 5 dB (peak over rating
-1.37 to 1.48 there, stretch row, run G).
+The 200 ohm input termination swings the driver's input pair 2.5 dB more for
+the same available power, so its limit moved from 11 to 8 or 9 dBm. At
+ff_cold the off secondary switch in BO sets the limit: with the class-AB line
+held, SA swings up to about 3.9 V at full drive while the switch's gate sits
+near ground, and at 3 dBm its gate-to-drain voltage already reaches the
+rating. That is below the input power at the FF P1dB at every corner (4.6 to
+7.7 dBm, run I), so the rating holds only below P1dB at ff_cold, and the
+stretch row (peak over rating at the sweep's top level of 16 dBm) reads 1.64
+to 1.82 (run I).
 
 Enable timing
 -------------
@@ -1071,17 +1070,17 @@ Plots
 .. image:: drive_tt.png
 
 Pout, gain and PAE of both states against input power at tt, extracted core,
-run G.
+run I.
 
 .. image:: backoff_tt.png
 
 PAE against output back-off from the FF P1dB at tt: the model (lines) and
-the transistor levels that it was fitted to (points), run G.
+the transistor levels that it was fitted to (points), run I.
 
 .. image:: wake_tt.png
 
 Class-AB and cascode gates of both states after EN rises, tt, extracted core,
-run G.
+run I.
 
 The plots are drawn by ``scripts/plot_curves.py`` (``make plots``) and the
 layout picture by ``layout/plot_layout.py`` (``make layout-picture``). The

@@ -1597,8 +1597,13 @@ driver current then fell with drive and went negative at the model sweep's
 top, so the bench gave no figure (CI run of revision 218e726). With FF up to
 13 dBm again it ran at every corner, but under the planted swapped mode-line
 fault the same happened at ss_hot, and the fault went uncaught (CI run of
-revision 161764b). The runs start at -8 dBm again, as before, and CI's time
-is unchanged.
+revision 161764b). The runs start at -8 dBm again, as before. The same fault
+still stopped the bench at ss_hot with the original levels (CI run of
+revision 554970e): the 200 ohm input drives the pins 2.5 dB harder at the
+model sweep's top levels, and past the fitted range the model's VDD current,
+a quadratic in the drive, turned negative. The model's own sweep now stops at
+each state's last transistor level (13 dBm in FF, 7 dBm in BO), and under the
+fault the bench gives a PAE gain of -4.67 points at ss_hot.
 
 MODE changes
 ------------
@@ -1988,3 +1993,150 @@ difference within the bench's 20 ns, since SA's junctions clamp its trough.
 The input termination also raises the driver input pair's peak voltage at the
 sweep's top level (peak against rating 1.64 to 1.82, stress bench), the
 stretch row's limit.
+
+Crossings after the efficiency work
+-----------------------------------
+
+``make crossings`` ran again on revision 04478a2 (schematic with estimated
+wire loads, every bench once at each crossing, all runs completed). Figures
+in bold miss the limit that the same row has at the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+   * - FF P1dB (dBm)
+     - 20.62
+     - 16.47
+     - 18.24
+     - 19.04
+     - 16.27
+     - 20.45
+   * - PAE at P1dB (%)
+     - 27.5
+     - **20.1**
+     - **21.7**
+     - 26.2
+     - **19.3**
+     - 26.4
+   * - PAE gain (points)
+     - 5.04
+     - **0.65**
+     - 4.00
+     - **0.96**
+     - **0.70**
+     - 4.34
+   * - BO compression (dB)
+     - -2.04
+     - -2.08
+     - -2.19
+     - -2.61
+     - -1.97
+     - -1.72
+   * - FF over BO at the top level (dB)
+     - 1.59
+     - 1.05
+     - 0.85
+     - 1.55
+     - 0.76
+     - 1.66
+   * - Burst, 10 ns after the step (dB)
+     - 0.09
+     - 0.10
+     - 0.13
+     - 0.12
+     - 0.03
+     - 0.04
+   * - Rollett K
+     - 67
+     - 128
+     - 93
+     - 97
+     - 168
+     - 57
+   * - abs(Delta)
+     - 0.71
+     - 0.66
+     - 0.70
+     - 0.67
+     - 0.64
+     - 0.72
+   * - Class-AB gates settled (ns)
+     - 176
+     - 142
+     - 162
+     - 132
+     - 181
+     - 161
+   * - Cascode gates settled (ns)
+     - 174
+     - 116
+     - 155
+     - 131
+     - 145
+     - 139
+   * - Supply ramp to cascode settled (ns)
+     - 56
+     - 37
+     - 56
+     - 36
+     - 41
+     - 52
+   * - Sleep current (uA)
+     - 0.001
+     - 0.394
+     - 0.008
+     - 0.008
+     - 0.012
+     - 0.005
+   * - Quiescent power (mW)
+     - 73.0
+     - 59.4
+     - 65.9
+     - 66.6
+     - 56.8
+     - 75.9
+   * - Replica loop phase margin (deg)
+     - 94.4
+     - 85.3
+     - 95.6
+     - 87.7
+     - 84.6
+     - 94.3
+   * - Replica loop gain margin (dB)
+     - 16.3
+     - 20.2
+     - 17.5
+     - 18.8
+     - 20.0
+     - 16.5
+   * - Lowest bank node at the top level (V)
+     - **-0.502**
+     - -0.156
+     - -0.222
+     - -0.238
+     - -0.145
+     - **-0.463**
+   * - Peak over rating at the top level (stretch)
+     - 1.82
+     - 1.58
+     - 1.76
+     - 1.59
+     - 1.60
+     - 1.82
+
+The PAE gain misses at the three bcs-passive crossings (0.65 to 0.96 points,
+against 1.6 to 1.9 points on revision 7dfbaf5). bcs makes every MIM capacitor
+smaller, XCout and the banks among them, which moves both loads; which change
+since revision 7dfbaf5 took the most there was not run apart. PAE at the FF
+P1dB misses at ff_hot_low,
+tt_wcs and ss_bcs (19.3 to 21.7%), as at the corners. The lowest bank node
+misses at ss_cold_high and ff_wcs (-0.50 and -0.46 V), high VDDPA with a
+held class-AB line, as at ff_cold. Every other row holds. These misses stay
+listed in ``signoff/pending`` (crossings_after_retune).

@@ -604,3 +604,13 @@ mode-line level). No independent review was held for them.
      - Holds PAE at the FF P1dB down.
      - None kept; the driver is unchanged.
      - ``make efficiency`` (driver Pdc at P1dB).
+   * - E7
+     - The model's own sweep extrapolated the fitted VDD current past the
+       transistor levels.
+     - With the 200 ohm input the sweep's top levels drive the pins 2.5 dB
+       harder. The fitted quadratic VDD current turned negative there at
+       ss_cold with shortened levels, and at ss_hot under the swapped
+       mode-line fault, so the bench stopped and the fault went uncaught.
+     - The planted fault that moves the model could catch nothing.
+     - The model's sweep stops at each state's last transistor level.
+     - Model bench, fault ``swapped_mode_lines``.

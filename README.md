@@ -22,7 +22,7 @@ driver and class-AB currents through the bias block.
 ## Results
 
 The figures below come from the whole sign-off run
-`signoff run signoff/stepload_pa.toml` of revision 554970e in CI, on a clean
+`signoff run signoff/stepload_pa.toml` of revision 04478a2 in CI, on a clean
 clone, with the drawn core as its extracted netlist (capacitance only, one
 instance a schematic device, with the drawn buses' resistance at its ports)
 and the other blocks as schematics. The model rows come from the model bench
@@ -59,10 +59,10 @@ netlist. Bold figures miss their limit and stand in `signoff/pending`.
 | Output against its settled value 10 ns after drive starts (project row) | dB | within 0.5 | 0.02 | 0.29 | 0.21 | 0.15 | 0.16 |
 | Drive start to output within 0.5 dB | ns |  | 8.7 | 10.3 | 9.5 | 7.4 | 7.0 |
 | Peak device voltage over rating at 16 dBm of drive (stretch) |  | at most 1 | **1.68** | **1.79** | **1.82** | **1.69** | **1.64** |
-| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.31 | 0.15 | 0.34 | 0.33 | 0.78 |
-| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.11 | 0.04 | 0.16 | 0.02 | 0.26 |
-| PAE gain of BO from the model (project row) | points | at least 2.5 | 4.70 | 3.45 | 5.79 | 3.05 | 3.70 |
-| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 29.9 | 31.0 | 32.8 | 28.1 | 30.5 |
+| Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.37 | 0.16 | 0.39 | 0.38 | 0.89 |
+| Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.13 | 0.05 | 0.10 | 0.02 | 0.23 |
+| PAE gain of BO from the model (project row) | points | at least 2.5 | 4.80 | 3.51 | 6.04 | 3.12 | 3.78 |
+| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 29.4 | 30.8 | 32.2 | 27.6 | 29.9 |
 
 "Over 300" means the output still drifted over the last 50 ns of the 300 ns
 that the MODE-step bench holds each state. The pa_core sign-off of the same
@@ -81,7 +81,7 @@ supplies (`doc/design_notes.rst`, PAE at the full-power P1dB).
 ![Wake-up at tt](doc/wake_tt.png)
 
 The plots are drawn by `scripts/plot_curves.py` (`make plots`, which needs
-matplotlib) from the whole sign-off run of revision 554970e at tt on the
+matplotlib) from the whole sign-off run of revision 04478a2 at tt on the
 extracted core: the drive sweep, the wake-up and the model's PAE in back-off.
 
 The drive bench's two method checks (`make drive-checks`, schematic, tt) are
@@ -143,7 +143,7 @@ the centre line above the stage between its two caps, bank_secondary above
 it, and bank_secondary's four ground-side caps at the sides. A TopMetal1 ring
 carries VSS.
 
-The figures below come from the pa_core sign-off run of revision 554970e in CI
+The figures below come from the pa_core sign-off run of revision 04478a2 in CI
 (`signoff run -j 1 signoff/pa_core.toml`), the wiring capacitance from
 `make parasitics` and the path resistances that the script wrote.
 
@@ -214,13 +214,15 @@ Longer jobs run outside CI, and their results are kept in the docs:
 | `make crossings` | every bench at the crossings of the specification's ranges | design notes |
 | `make plots` | the README's and datasheet's plots from the last whole sign-off run | doc/*.png |
 
-In CI at revision 9a2b51c, `.ci/run` took 28 minutes on 8 cores (129
-CPU-minutes), on a clean clone with an empty HOME: the pa_core run about
-5 minutes, the stepload_pa run 18 minutes for its rows and 3.5 minutes for its
-two planted faults. The extracted core's netlist holds one instance a
-schematic device, so its benches run at about 1.4 times the schematic's cost
-(design notes). At revision 0cd6b0b, with every unit an instance of its own,
-it took 100 minutes.
+In CI at revision 554970e, `.ci/run` took 35 minutes on 8 cores on a clean
+clone with an empty HOME, with nothing else running: the pa_core run about
+12 minutes (its spec check 630 s), the stepload_pa run 19 minutes for its rows
+(1116 s) and 5 minutes for its three planted faults. CPU time was not
+measured. Revision 04478a2 changes only the model bench's own sweep; its CI
+run shared the machine with `make rating-drive` and took longer. The extracted
+core's netlist holds one instance a schematic device, so its benches run at
+about 1.4 times the schematic's cost (design notes). At revision 0cd6b0b, with
+every unit an instance of its own, it took 100 minutes.
 
 ## Layout of the repository
 
