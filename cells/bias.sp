@@ -56,16 +56,16 @@ XDab VG_AB EN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68
 * burst follower
 * when drive starts, the stage gates' rectified charge (about 11 pC) pulls the line down 0.24 V within
 * a cycle, and 300 uA of pull-up took about 50 ns to restore it. The follower adds 1.2 mA from VDD,
-* 60 copies of a 20 uA diode that sits on the line. Its gate is held through 25 kohm into 2 pF, so it
-* is a low impedance at the replica loop's crossover. With its gate on the diode alone the loop kept
-* only 58 to 68 degrees and 11.4 dB of gain margin, and after EN fell the supply peaked 1.1% over
-* quiescent at ff_cold.
+* 60 copies of a 20 uA diode that sits on the line. Its gate is held through 25 kohm into 2 pF, and
+* with the hold the replica loop keeps 86 to 94 degrees. With its gate on the diode alone the loop
+* kept only 58 to 68 degrees and 11.4 dB of gain margin, and after EN fell the supply peaked 1.1%
+* over quiescent at ff_cold.
 XPab_ref ab_ref pbias VDDPA VDDPA sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 units of the shared bias, 20 uA
 XNab_ref ab_ref ab_ref VG_AB GND sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit
 XRab_hold ab_ref ab_hold GND rhigh w=0.5u l=9u $ 25 kohm
 XCab_hold ab_hold GND cap_cmim w=36u l=36u $ about 2 pf, 50 ns with XRab_hold
 XSab_hold ab_hold wake_b ab_ref VDDPA sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shorts XRab_hold in the wake window
-XDab_hold ab_hold EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum
+XDab_hold ab_hold EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum, holds the follower off while disabled
 XNab_burst VDD ab_hold VG_AB GND sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u $ 60 units, 1.2 mA
 
 * shared pmos bias, 10 uA

@@ -170,7 +170,7 @@ are schematics with estimated wire loads.
    * - J
      - ``make efficiency`` of revision 88524c2 (the circuits of revision 04478a2), extracted second core, tt and ss_hot (design notes, where the power goes).
    * - K
-     - AC runs at 2.4 GHz of the top level of revision 04478a2 at tt with the extracted core, stage biased: the admittance from DP to DN with the transformer and the 50 ohm load in place (design notes, load of the full-power state).
+     - AC runs at 2.4 GHz of the top level of revision 88524c2 (the circuits of run I) at tt with the extracted core, stage biased: the admittance from DP to DN with the transformer and the 50 ohm load in place (design notes, load of the full-power state).
    * - C
      - ``make load-states`` (``scripts/load_states.py``) of revision 171b9d6, tt and ss_hot, on the first drawn core. Not repeated on the second core.
    * - D

@@ -1852,10 +1852,11 @@ Load of the full-power state
 ----------------------------
 
 The core's own admittance from DP to DN (AC run at 2.4 GHz on the extracted
-core, stage biased, drains fed through ideal 1 uH chokes, bank_primary's
-capacitors removed) is 0.3 + j17.9 mS at tt (about 1.19 pF across the
+core with Rb edited to 60 ohm and the mode-line pull-ups still at 20 um, stage
+biased, drains fed through ideal 1 uH chokes, bank_primary's capacitors
+removed) is 0.3 + j17.9 mS at tt (about 1.19 pF across the
 drains), and 0.26 to 0.45 + j17.7 to 18.2 mS over the five corners. With the
-network in place the drains see 31.8 + j14.4 mS in FF and 19.3 - j1.7 mS in
+network in place (revision 88524c2) the drains see 31.8 + j14.4 mS in FF and 19.3 - j1.7 mS in
 BO at tt (36.6 + j17.9 and 20.0 + j0.9 mS at ss_hot). BO is nearly real, but FF is capacitive. For a stage that runs out
 of current before its drains reach the knee, the output at a given current
 follows G / |Y|^2, which tuning FF out would raise by 0.81 dB. The primary
@@ -2140,3 +2141,12 @@ tt_wcs and ss_bcs (19.3 to 21.7%), as at the corners. The lowest bank node
 misses at ss_cold_high and ff_wcs (-0.50 and -0.46 V), high VDDPA with a
 held class-AB line, as at ff_cold. Every other row holds. These misses stay
 listed in ``signoff/pending`` (crossings_after_retune).
+
+Failure met in the efficiency split
+-----------------------------------
+
+The first version of ``scripts/efficiency.py`` took the ports' fundamental
+power with the DC terms of voltage and current included, so it printed a
+negative fundamental power at the ports and a negative stage drain efficiency.
+The fundamental is now taken from the carrier phasors alone, and the "before"
+split was recomputed from the same raw files.

@@ -112,7 +112,7 @@ for 200 ns, and the trapezoid drive against a sine. They ran on revision
 The drain load is the parallel resistance and susceptance of the core, the
 transformer (1.36 nH a winding), the OUT bank and the 50 ohm load across the
 drains at 2.4 GHz, from AC runs at tt on the extracted second core with the
-stage biased (design notes, load of the full-power state). The currents come
+stage biased, revision 88524c2 (design notes, load of the full-power state). The currents come
 from the bias block's replica ratios.
 
 ## Drawn core
