@@ -24,6 +24,8 @@ FIRST_DBM = -8.0
 STEP_DB = 1.0
 LEVELS = 25
 MAX_STEP = 4e-12
+# the first level is held 30 ns longer: without it the ladder's reference level read 0.24 dB below a held run
+LEAD_IN_CYCLES = 72
 
 # burst start: no drive, then a step to the ladder's level nearest the full-power P1dB, held until settled
 BURST_QUIET = 10e-9
@@ -73,12 +75,17 @@ def amplitude(level_dbm):
     return carrier(level_dbm) / (4 / math.pi * math.sin(x) / x)
 
 
+def level_start(index):
+    """Start of a level's last CYCLES_PER_LEVEL cycles; the first level's lead-in lies before its start."""
+    return (LEAD_IN_CYCLES + index * CYCLES_PER_LEVEL) * PERIOD
+
+
 def trapezoid(levels_dbm):
     points = [(0.0, 0.0)]
     cycle = 0
-    for level in levels_dbm:
+    for index, level in enumerate(levels_dbm):
         a = amplitude(level)
-        for _ in range(CYCLES_PER_LEVEL):
+        for _ in range(CYCLES_PER_LEVEL + LEAD_IN_CYCLES * (index == 0)):
             start = cycle * PERIOD
             points += [(start + EDGE / 2, a), (start + PERIOD / 2 - EDGE / 2, a),
                        (start + PERIOD / 2 + EDGE / 2, -a), (start + PERIOD - EDGE / 2, -a)]
@@ -149,8 +156,7 @@ def sweep(context, state, levels_dbm, source=None, name=None):
     context.run(name, deck(context, state, source or trapezoid_sources(points), stop))
     plot = rawfile.read_one(context.folder / name / "drive.raw", "transient")
     wave = waveforms(plot)
-    level_length = CYCLES_PER_LEVEL * PERIOD
-    levels = [measure(wave, index * level_length + SETTLE) for index in range(len(levels_dbm))]
+    levels = [measure(wave, level_start(index) + SETTLE) for index in range(len(levels_dbm))]
     return levels, plot
 
 
@@ -180,8 +186,8 @@ def burst(context, level_dbm, ladder_dbm):
 
 def window(plot, level):
     time = plot["time"]
-    level_length = CYCLES_PER_LEVEL * PERIOD
-    return (time >= level * level_length + SETTLE) & (time <= level * level_length + SETTLE + WINDOW)
+    start = level_start(level) + SETTLE
+    return (time >= start) & (time <= start + WINDOW)
 
 
 def gate_offsets(plot, names, count):

@@ -174,7 +174,7 @@ def transistors(context, state):
     wave = drive.waveforms(rawfile.read_one(folder / "levels.raw", "transient"))
     levels, rows = [], []
     for index, source in enumerate([None] + LEVELS[state]):
-        start = index * LEVEL_LENGTH + drive.SETTLE
+        start = (LEVEL_LENGTH + drive.level_start(index - 1) if index else 0.0) + drive.SETTLE
         level = drive.measure(wave, start) if source is not None else None
         if level:
             levels.append(level)
@@ -196,7 +196,8 @@ def model_sweep(context, state, card):
     name = f"model_{state}"
     context.run(name, model_deck(context, state, card, drive.trapezoid_sources(points), stop, drive.MAX_STEP))
     wave = drive.waveforms(rawfile.read_one(context.folder / name / "model.raw", "transient"))
-    return [drive.measure(wave, (index + 1) * LEVEL_LENGTH + drive.SETTLE) for index in range(len(levels_dbm))]
+    return [drive.measure(wave, LEVEL_LENGTH + drive.level_start(index) + drive.SETTLE)
+            for index in range(len(levels_dbm))]
 
 
 def two_tone(context, state, card, tone_dbm, name):

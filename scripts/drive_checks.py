@@ -18,12 +18,12 @@ HOLD = 200e-9
 def hold(context, state, level_dbm):
     """One level held for 200 ns and measured over its last 2 ns."""
     cycles = int(round(HOLD / drive.PERIOD))
-    saved = drive.CYCLES_PER_LEVEL
-    drive.CYCLES_PER_LEVEL = cycles
+    saved = drive.CYCLES_PER_LEVEL, drive.LEAD_IN_CYCLES
+    drive.CYCLES_PER_LEVEL, drive.LEAD_IN_CYCLES = cycles, 0
     try:
         points, stop = drive.trapezoid([level_dbm])
     finally:
-        drive.CYCLES_PER_LEVEL = saved
+        drive.CYCLES_PER_LEVEL, drive.LEAD_IN_CYCLES = saved
     name = f"hold_{state}"
     context.run(name, drive.deck(context, state, drive.trapezoid_sources(points), stop))
     wave = drive.waveforms(rawfile.read_one(context.folder / name / "drive.raw", "transient"))
@@ -36,7 +36,8 @@ def sine_sources(levels_dbm):
     envelope = []
     for index, level in enumerate(levels_dbm):
         amplitude = drive.carrier(level)
-        envelope += [(index * length + 1e-12, amplitude), ((index + 1) * length, amplitude)]
+        start = drive.level_start(index) if index else 0.0
+        envelope += [(start + 1e-12, amplitude), (drive.level_start(index) + length, amplitude)]
     text = " ".join(f"{t:.6e} {v:.6e}" for t, v in [(0.0, 0.0)] + envelope)
     return f"""venvelope envelope 0 pwl({text})
 bsp source_p 0 v = v(envelope) * sin(2 * pi * {drive.FREQUENCY} * time)

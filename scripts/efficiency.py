@@ -206,8 +206,7 @@ def run_state(context, state, levels_dbm, core_text, meters):
     wave["i_vddpa"] = (plot["time"], -plot["i(vvddpa)"])
     wave["i_vdd"] = (plot["time"], -plot["i(vvdd)"])
     wave["i_iref"] = (plot["time"], 50e-6 + 0 * plot["time"])
-    length = drive.CYCLES_PER_LEVEL * drive.PERIOD
-    starts = [index * length + drive.SETTLE for index in range(len(levels_dbm))]
+    starts = [drive.level_start(index) + drive.SETTLE for index in range(len(levels_dbm))]
     levels = [pa.measure_level(wave, drive.FREQUENCY, start, drive.WINDOW, drive.LOAD_OHM, "v(out)",
                                [("v(inp)", "i(vmp)"), ("v(inn)", "i(vmn)")],
                                [("v(vddpa)", "i_vddpa"), ("v(vdd)", "i_vdd"), ("v(iref)", "i_iref")])

@@ -50,8 +50,7 @@ def sweep(context, state, levels_dbm):
     points, stop = drive.trapezoid(levels_dbm)
     context.run(state, deck(context, state, drive.trapezoid_sources(points), stop))
     wave = drive.waveforms(rawfile.read_one(context.folder / state / "drive.raw", "transient"))
-    length = drive.CYCLES_PER_LEVEL * drive.PERIOD
-    return [drive.measure(wave, index * length + drive.SETTLE) for index in range(len(levels_dbm))]
+    return [drive.measure(wave, drive.level_start(index) + drive.SETTLE) for index in range(len(levels_dbm))]
 
 
 def main():
