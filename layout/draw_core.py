@@ -34,6 +34,9 @@ CUT_OHM = {"via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "tv1": 2.2, "tv2"
 DENSITY = {"m1": 1.0, "m2": 2.0, "m3": 2.0, "m4": 2.0, "m5": 2.0, "tm1": 15.0, "tm2": 16.0}
 CUT_MA = {"via1": 0.4, "via2": 0.4, "via3": 0.4, "via4": 0.4, "tv1": 1.4, "tv2": 10.0}
 PEAK_MA = 130.0
+# largest mean drain current a side at the full-power P1dB, at ff_cold, where the drive bench draws 320 mW from
+# VDDPA at 1.98 V
+MEAN_MA = 80.0
 
 # stage rows a side, M1 beside its cascodes
 ROWS = 10
@@ -225,10 +228,18 @@ class Mos:
         high = (y + f / 2 + gap / 2, y + f - 0.05)
         self.regions = {"source": low if source == "bottom" else high, "drain": high if source == "bottom" else low}
         # widen the stripes where the finger pitch allows, because the PCell's 0.16 um carries only 0.16 mA
-        self.stripe_width = stripe if self.stripes[1] - self.stripes[0] >= 0.8 else 0.16
+        pitch = self.stripes[1] - self.stripes[0]
+        self.stripe_width = stripe if pitch >= 0.8 else 0.16
+        self.source_width = self.stripe_width
         if self.stripe_width > 0.16:
             for cx in self.stripes:
                 canvas.box("m1", cx - self.stripe_width / 2, y, cx + self.stripe_width / 2, y + f)
+        elif pitch >= 0.29 + 0.18:
+            # at M1's 0.51 um pitch only the source stripes widen, to the cut's 0.29 um, which leaves 0.22 um to the
+            # drain stripes beside them; the source current leaves each stripe only where its Metal2 strap is
+            self.source_width = 0.29
+            for cx in self.stripes[0::2]:
+                canvas.box("m1", cx - 0.145, y, cx + 0.145, y + f)
         self.straps, self.cuts = {}, {}
         for role, parity in (("source", 0), ("drain", 1)):
             ry0, ry1 = self.regions[role]
@@ -566,6 +577,7 @@ class Core:
                 upper = Mos(canvas, kit, "sg13_hv_nmos", self.n3 * f, m3.size("l"), self.n3, self.left(side, a["m3"][0], w3),
                             yb, gate=gate, source=far, gap=GAP_XP, stripe=STRIPE_XP)
                 rows.append((yb, lower, upper))
+                self.stripe_m1, self.stripe_m3 = lower.source_width, upper.stripe_width
 
                 # M1's VSS up to TopMetal1 and M3's DP up to Metal3, each over its own part of the fingers
                 canvas.stack(lower.straps["source"], "m2", "tm1")
@@ -901,26 +913,32 @@ class Core:
         cut_row = lambda width: int((width - 0.19) / 0.48) + 1
         checks = self.checks
 
+        # a stripe's current leaves it only under its Metal2 strap, so its Metal1 carries at most the share
+        # collected beyond the strap's edge, (f / 2 + gap / 2) / f of the stripe's current
+        beyond = (f / 2 + GAP_XP / 2) / f
+
         # drain: a row's stripes and cuts, its strip half way along to the trunk, then the trunk to the port
-        stripe = SHEET["m1"] * (f / 2) / 0.55 / 3
+        stripe = SHEET["m1"] * (f / 2) / self.stripe_m3 / 3
         cuts = CUT_OHM["via1"] / (stripes3 * cut_row(f / 2 - 0.4)) + CUT_OHM["via2"] / (cut_row(w3) * 4)
         strip = 1.0 / (1.0 / sheet("tm1", w3 / 2 + 12.0, 2.15) + 1.0 / sheet("tm2", w3 / 2 + 12.0, 2.15))
         row = stripe / stripes3 + cuts + strip / 3
         trunk = sheet("tm2", self.top - sum(self.drain_groups[0]) / 2, a["dp"][1] - a["dp"][0])
         drain = row / ROWS + trunk / 3
-        checks.append(("cascode drain, Metal1 stripe", 0.55 * DENSITY["m1"], PEAK_MA / ROWS / stripes3))
+        checks.append(("cascode drain, Metal1 stripe beyond its strap", self.stripe_m3 * DENSITY["m1"],
+                       beyond * PEAK_MA / ROWS / stripes3, beyond * MEAN_MA / ROWS / stripes3))
         checks.append(("drain strip of one row, TopMetal1 and TopMetal2", 2.15 * (DENSITY["tm1"] + DENSITY["tm2"]), PEAK_MA / ROWS))
         checks.append(("drain trunk, TopMetal2", (a["dp"][1] - a["dp"][0]) * DENSITY["tm2"], PEAK_MA))
 
         # source: M1's stripes and cuts, its stack to TopMetal1, the sheet to the centre strips
         w1 = a["m1"][1] - a["m1"][0]
-        stripe = SHEET["m1"] * (f / 2) / 0.16 / 3
+        stripe = SHEET["m1"] * (f / 2) / self.stripe_m1 / 3
         cuts = CUT_OHM["via1"] / (stripes1 * cut_row(f / 2 - 0.4)) + sum(
             CUT_OHM[cut] / (cut_row(w1) * 4) for cut in ("via2", "via3", "via4")) + CUT_OHM["tv1"] / int(w1 / 0.84)
         row = stripe / stripes1 + cuts
         sheet_run = sheet("tm1", w1 / 2 + a["m1"][0], (self.rows[-1] - self.rows[0]) / 2)
         source = row / ROWS + sheet_run / 3
-        checks.append(("M1 source, Metal1 stripe", 0.16 * DENSITY["m1"], PEAK_MA / ROWS / stripes1))
+        checks.append(("M1 source, Metal1 stripe beyond its strap", self.stripe_m1 * DENSITY["m1"],
+                       beyond * PEAK_MA / ROWS / stripes1, beyond * MEAN_MA / ROWS / stripes1))
         checks.append(("M1 source of one row, TopVia1", int(w1 / 0.84) * CUT_MA["tv1"], PEAK_MA / ROWS))
 
         # ground: the TopMetal2 strips across the centre line, which carry the differential return
@@ -955,8 +973,15 @@ def main():
     print(f"pa_core {box[1][0] - box[0][0]:.1f} x {box[1][1] - box[0][1]:.1f} um")
     for name, value in results.items():
         print(f"r_{name} = {value * 1000:.1f} mohm")
-    for what, capacity, peak in core.checks:
-        print(f"{what}: rated {capacity:.3g} mA, peak {peak:.3g} mA{'' if capacity >= peak else ' (over its rating at the peak)'}")
+    for what, capacity, peak, *mean in core.checks:
+        line = f"{what}: rated {capacity:.3g} mA, peak {peak:.3g} mA"
+        if mean:
+            line += f", mean {mean[0]:.3g} mA"
+        if mean and capacity < mean[0]:
+            line += " (over its rating for the mean)"
+        elif capacity < peak:
+            line += " (over its rating at the peak" + (", within it for the mean)" if mean else ")")
+        print(line)
 
 
 if __name__ == "__main__":
