@@ -2150,3 +2150,80 @@ power with the DC terms of voltage and current included, so it printed a
 negative fundamental power at the ports and a negative stage drain efficiency.
 The fundamental is now taken from the carrier phasors alone, and the "before"
 split was recomputed from the same raw files.
+
+Reference level of the drive ladder
+-----------------------------------
+
+P1dB is read against the gain of the ladder's first level. That level started
+with the drive, so its window at 5 ns caught the output while it still rose,
+and at tt it read 12.56 dB where the same level held from zero drive settles
+at 12.80 dB (extracted core, trapezoid). The output settles within 0.02 dB of
+its held value by 20 ns. The first level is therefore held 72 cycles (30 ns)
+longer before its window, and every script that uses the ladder takes its
+level starts from ``drive.level_start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, extracted core, FF
+     - Ladder without lead-in
+     - Ladder with lead-in
+     - Level held 150 ns
+   * - Gain at -8 dBm of drive
+     - 12.557 dB
+     - 12.775 dB
+     - 12.798 dB
+   * - Output at 0 dBm of drive
+     - 14.007 dBm
+     - 14.020 dBm
+     - 14.244 dBm
+
+The later levels are not changed by the lead-in. At 0 dBm the ladder still
+reads 0.22 dB below a level held for 150 ns, because the class-AB line's mean
+drifts over about 100 ns after each step while the ladder settles each level
+for 5 ns only. Near P1dB the two agree, as the burst-start run shows (18.160 dBm
+settled against 18.132 dBm in the ladder at 7 dBm). With the lead-in the drive
+bench at tt gives P1dB 18.14 dBm (18.18 before), PAE at P1dB 21.35% (21.4%) and
+a main figure of 4.55 points (4.57), because the higher reference gain moves the
+1 dB point down the curve. The held runs and the ladder without lead-in were
+run outside signoff with the functions of ``benches/drive.py`` at revision
+fdfbeeb; the ladder with lead-in is ``signoff sim signoff/stepload_pa.toml
+drive --corner tt`` at revision 11c4e85.
+
+Current in M1's source stripes
+------------------------------
+
+The layout script first rated M1's source stripes by their whole current
+against the PCell's 0.16 um of Metal1, 0.619 mA a stripe at the 130 mA design
+peak a side against 0.16 mA. A stripe passes its current to Metal2 only under
+its strap, which covers the source half of the finger less half the 1 um gap
+between the source and drain straps, so the Metal1 beyond the strap's edge
+carries the current collected over the rest of the finger, 0.6 of the
+stripe's. The source stripes are now 0.29 um wide along the whole finger,
+which M1's 0.51 um pitch allows with 0.22 um to the drain stripes beside them.
+The script prints the current beyond the strap at the peak and for the mean
+drain current a side at the FF P1dB at ff_cold (80 mA, from 320 mW of VDDPA
+at 1.98 V in the drive bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stripe
+     - Rated
+     - Peak
+     - Mean at ff_cold
+   * - M1 source, 0.29 um
+     - 0.29 mA
+     - 0.371 mA
+     - 0.229 mA
+   * - Cascode drain, 0.3 um
+     - 0.3 mA
+     - 0.195 mA
+     - 0.12 mA
+
+The wider stripes add 47 fF to each cascode source node (1014 to 1061 fF,
+``make parasitics``) and take the source path from 41.7 to 40.5 mohm. DRC and
+LVS pass on the redrawn core (``signoff run -j 1 signoff/pa_core.toml --only
+drc,lvs``, revision b368442). The script had also rated the cascode's stripes
+at 0.55 um after they were narrowed to 0.3 um, and took the drain path's stripe
+resistance at that width; both now use the drawn width.
