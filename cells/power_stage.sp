@@ -15,11 +15,10 @@ XRbn GN VG_AB VSS rppd w=20u l=5.6u
 XCab VG_AB VSS cap_cmim w=51.6u l=51.6u m=2 $ 8 pf
 
 * common source pair
-* 2.4 mm, because m1 is in triode at the current peak. With the gate at its tt peak of 0.83 v a dc sweep
-* of the pair carries 210 ma with the drains at 0.37 v, where 2 mm needs 0.5 v.
-* rest at 4 ua/um, 9.6 ma a side (gm/id table sg13_lv_nmos_l130n, vgs 0.44 v)
-XM1 XP GP VSS VSS sg13_lv_nmos w=2400u l=0.13u ng=480 as=457.5p ad=456p ps=2593u pd=2582.4u
-XM2 XN GN VSS VSS sg13_lv_nmos w=2400u l=0.13u ng=480 as=457.5p ad=456p ps=2593u pd=2582.4u
+* 2 mm reaches the 106 ma peak of ss_hot with about 0.26 v of gate swing, where 1 mm needed 0.35 v
+* rest at 4.8 ua/um, 9.6 ma a side, gm/id 16 (gm/id table sg13_lv_nmos_l130n, vgs 0.46 v)
+XM1 XP GP VSS VSS sg13_lv_nmos w=2000u l=0.13u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u
+XM2 XN GN VSS VSS sg13_lv_nmos w=2000u l=0.13u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u
 
 * common gate pair
 * 4 mm keeps m1's drain near 0.3 v at the ss_hot current peak, with the gate 25 mv below vddpa
