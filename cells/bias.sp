@@ -28,7 +28,7 @@ XDdrv VG_DRV EN_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 XPab_diode ab_top ab_top VDDPA VDDPA sg13_lv_pmos w=12u l=1u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u $ 6 units, vsd stays near vsg
 XPab_copy ab_fold ab_top VDDPA VDDPA sg13_lv_pmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u $ 5 units, 25 uA against the sink
 XPab_cas ab_error GND ab_fold VDDPA sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ keeps the lv copy under 1.2 v
-XCab ab_top VG_CAS ab_mid GND sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.8p ps=25.36u pd=21.52u $ m3 copy in its 5 um fingers at 4000u/200, as 4500u/200 is no whole finger. the 9 mv this leaves on m1's rest drain moves its current by about 1%
+XCab ab_top VG_CAS ab_mid GND sg13_hv_nmos w=20u l=0.45u ng=4 as=4.4p ad=3.8p ps=25.36u pd=21.52u $ m3 copy, 4000u/200 in its 5 um fingers
 XMab ab_mid VG_AB GND GND sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ two fingers of m1, 2000u/200, about 48 uA
 
 XNab ab_sink IREF GND GND sg13_lv_nmos w=6u l=2u ng=6 as=1.44p ad=1.14p ps=10.48u pd=8.28u $ 30 uA in both states

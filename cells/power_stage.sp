@@ -21,14 +21,12 @@ XM1 XP GP VSS VSS sg13_lv_nmos w=2000u l=0.13u ng=400 as=381.5p ad=380p ps=2162.
 XM2 XN GN VSS VSS sg13_lv_nmos w=2000u l=0.13u ng=400 as=381.5p ad=380p ps=2162.6u pd=2152u
 
 * common gate pair
-* 4.5 mm, so the cascode's own vgs at the current peak leaves m1 more drain voltage. a dc sweep of the pair
-* at the gate's peak reaches 90% of its current with the drains at 0.50 v at tt and 0.46 v at ss_hot,
-* where 4 mm needs 0.515 and 0.48 v. the layout leaves no room for 4.75 mm beside the secondary bank's caps.
+* 4 mm keeps m1's drain near 0.3 v at the ss_hot current peak, with the gate 25 mv below vddpa
 * the hv model puts a fixed 35 ohm in every instance's gate, which at 2.4 ghz shows up as a
-* gate pole and as drain conductance. Each side is therefore ninety separate 50 um devices,
+* gate pole and as drain conductance. Each side is therefore eighty separate 50 um devices,
 * and the layout must draw them as separate devices too.
-XM3 DP CGP XP VSS sg13_hv_nmos w=50u l=0.45u ng=10 m=90 as=11p ad=9.5p ps=64.4u pd=53.8u
-XM4 DN CGN XN VSS sg13_hv_nmos w=50u l=0.45u ng=10 m=90 as=11p ad=9.5p ps=64.4u pd=53.8u
+XM3 DP CGP XP VSS sg13_hv_nmos w=50u l=0.45u ng=10 m=80 as=11p ad=9.5p ps=64.4u pd=53.8u
+XM4 DN CGN XN VSS sg13_hv_nmos w=50u l=0.45u ng=10 m=80 as=11p ad=9.5p ps=64.4u pd=53.8u
 
 * cascode gate decoupling and feed
 * 10 pf a side holds the common mode and 15 pf across the pair the differential swing.
