@@ -4,7 +4,8 @@ transducer gain of pa_core at 2.4 GHz from a source with the driver's output res
 .include cells/pa_core.sp
 .include cells/xfmr.sp
 .include cells/pa_core_paths.sp
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU, because the default solver spent 25 of its 33 s of analysis at tt ordering the two extracted copies
+.option klu method=gear reltol=1e-4 rshunt=1e12
 
 * the driver's 30 ohm rppd loads, 1 V differential
 vsp source_p 0 dc 0 ac 0.5
@@ -27,6 +28,21 @@ rvss_ff vss_ff 0 {pa_core_r_source + pa_core_r_ground}
 xxfmr_ff dp_pin_ff dn_pin_ff vddpa_ff out_ff 0 xfmr
 rload_ff out_ff 0 50
 
+* bias and control nodes near their operating point
+* from ngspice's own start Newton failed at every corner, and at ff_cold gmin stepping failed too and source
+* stepping took about 16 minutes. Each value is the mean of tt, ss_hot and ff_cold, relative to VDDPA where
+* that spreads less.
+.nodeset v(en_b_ff)=0 v(iref_ff)=0.48 v(mode_b_ff)={vdd-0.04} v(mode_i_ff)=0.06 v(vg_ab_ff)=0.45
++ v(vg_cas_ff)={vdd-0.02} v(vg_drv_ff)=0.58
+.nodeset v(xctrl_ff.mode_b_mid)={vdd-0.02} v(xctrl_ff.mode_i_mid)=0.47
+.nodeset v(xbias_ff.ab_error)=0.48 v(xbias_ff.ab_fold)=1.18 v(xbias_ff.ab_hold)=1.04 v(xbias_ff.ab_mid)={vdd-0.92} v(xbias_ff.ab_pull_gate)={vdd-0.80}
++ v(xbias_ff.ab_pull_sink)={vdd-1.03} v(xbias_ff.ab_ref)=1.04 v(xbias_ff.ab_sink)=0.44 v(xbias_ff.ab_step)=0.38 v(xbias_ff.ab_step_on)=0.43
++ v(xbias_ff.ab_top)={vdd-0.65} v(xbias_ff.ab_zero)=0.45 v(xbias_ff.cas_fast)=1.26 v(xbias_ff.cas_fast_gate)=0 v(xbias_ff.cas_fast_sink)=0
++ v(xbias_ff.cas_fast_top)=1.26 v(xbias_ff.cas_sink)={vdd-1.03} v(xbias_ff.cas_top)={vdd-0.01} v(xbias_ff.drv_foot)=0.01 v(xbias_ff.drv_gate)={vdd-1.10}
++ v(xbias_ff.drv_sink)={vdd-1.17} v(xbias_ff.drv_step)={vdd-1.17} v(xbias_ff.drv_step_on)={vdd-1.14} v(xbias_ff.hold)=0 v(xbias_ff.hold_b)={vdd}
++ v(xbias_ff.nand_mid)={vdd-0.44} v(xbias_ff.pbias)={vdd-0.95} v(xbias_ff.pbias_sink)={vdd-1.07} v(xbias_ff.ramp_low)=0 v(xbias_ff.wake)=0
++ v(xbias_ff.wake_b)={vdd} v(xbias_ff.wake_n)={vdd} v(xbias_ff.wake_ramp)={vdd}
+
 * back-off copy
 vvddpa_bo vddpa_bo 0 {vdd}
 vvdd_bo vdd_bo 0 {vdd_core}
@@ -43,6 +59,18 @@ rdn_bo dn_bo dn_pin_bo {pa_core_r_drain_n}
 rvss_bo vss_bo 0 {pa_core_r_source + pa_core_r_ground}
 xxfmr_bo dp_pin_bo dn_pin_bo vddpa_bo out_bo 0 xfmr
 rload_bo out_bo 0 50
+
+* bias and control nodes, as in the full-power copy
+.nodeset v(en_b_bo)=0 v(iref_bo)=0.48 v(mode_b_bo)=0.06 v(mode_i_bo)={vdd-0.04} v(vg_ab_bo)=0.44
++ v(vg_cas_bo)={vdd-0.02} v(vg_drv_bo)=0.56
+.nodeset v(xctrl_bo.mode_b_mid)=0.45 v(xctrl_bo.mode_i_mid)={vdd-0.02}
+.nodeset v(xbias_bo.ab_error)=0.48 v(xbias_bo.ab_fold)=1.15 v(xbias_bo.ab_hold)=1.02 v(xbias_bo.ab_mid)={vdd-0.91} v(xbias_bo.ab_pull_gate)={vdd-0.80}
++ v(xbias_bo.ab_pull_sink)={vdd-1.03} v(xbias_bo.ab_ref)=1.02 v(xbias_bo.ab_sink)=0.44 v(xbias_bo.ab_step)=0 v(xbias_bo.ab_step_on)=0.48
++ v(xbias_bo.ab_top)={vdd-0.61} v(xbias_bo.ab_zero)=0.44 v(xbias_bo.cas_fast)=1.26 v(xbias_bo.cas_fast_gate)=0 v(xbias_bo.cas_fast_sink)=0
++ v(xbias_bo.cas_fast_top)=1.26 v(xbias_bo.cas_sink)={vdd-1.03} v(xbias_bo.cas_top)={vdd-0.01} v(xbias_bo.drv_foot)=0.01 v(xbias_bo.drv_gate)={vdd-1.05}
++ v(xbias_bo.drv_sink)={vdd-1.13} v(xbias_bo.drv_step)=0 v(xbias_bo.drv_step_on)={vdd-1.05} v(xbias_bo.hold)=0 v(xbias_bo.hold_b)={vdd}
++ v(xbias_bo.nand_mid)={vdd-0.44} v(xbias_bo.pbias)={vdd-0.95} v(xbias_bo.pbias_sink)={vdd-1.07} v(xbias_bo.ramp_low)=0 v(xbias_bo.wake)=0
++ v(xbias_bo.wake_b)={vdd} v(xbias_bo.wake_n)={vdd} v(xbias_bo.wake_ramp)={vdd}
 
 .control
 ac lin 1 2.4g 2.4g
