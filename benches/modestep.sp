@@ -1,10 +1,13 @@
-mode change under drive, full power to back-off at 200 ns and back at 500 ns
+mode change under drive, full power to back-off at 200 ns and back at 1.2 us, each state held 1 us
 .include cells/driver.sp
 .include cells/bias.sp
 .include cells/ctrl.sp
 .include cells/pa_core.sp
 .include cells/stepload_pa.sp
-.option method=gear reltol=1e-4 rshunt=1e12
+* trapezoidal steps of at most 12 ps, about 50 a carrier cycle with the drive's edges. trtol=70 keeps the
+* truncation error estimate from cutting them to the 3 ps that it chose before, and gear at 12 ps damped the
+* transformer's swing and read the output 0.5 dB low.
+.option method=trap reltol=1e-4 trtol=70 rshunt=1e12
 
 * trapezoid of 1.2763 V a side, 50 ps edges: 11 dBm available, near the full-power P1dB drive
 .param swing=1.2763
@@ -16,7 +19,7 @@ vvdd vdd 0 {vdd_core}
 iref 0 iref 50u
 ven en_source 0 {vdd}
 ren en_source en 100
-vmode mode_source 0 pwl(0 0 200n 0 201n {vdd} 500n {vdd} 501n 0)
+vmode mode_source 0 pwl(0 0 200n 0 201n {vdd} 1.2u {vdd} 1.201u 0)
 rmode mode_source mode 100
 rsp source_p inp 50
 rsn source_n inn 50
@@ -27,7 +30,7 @@ rload out 0 50
 .save v(out) v(mode) v(xdut.xcore.xprimary.sp) v(xdut.xcore.xprimary_sp) v(xdut.xcore.xprimary.sn) v(xdut.xcore.xprimary_sn)
 + v(xdut.xcore.xsecondary.sa) v(xdut.xcore.xsecondary_sa) v(xdut.xcore.xsecondary.sb) v(xdut.xcore.xsecondary_sb)
 .control
-tran 2p 800n 0 8p
+tran 12p 2.2u 0 12p
 write modestep.raw
 .endc
 .end

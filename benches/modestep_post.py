@@ -14,12 +14,13 @@ from pameas import envelope, rawfile, tones  # noqa: E402
 
 FREQUENCY = 2.4e9
 WINDOW = 2e-9
-STEPS = {"bo": 200e-9, "ff": 500e-9}
-STOP = 800e-9
+STEPS = {"bo": 200e-9, "ff": 1200e-9}
+STOP = 2200e-9
 TOLERANCE_DB = 0.5
 SKIP = 20e-9
-# a state counts as settled when its last 50 ns move by less than 0.1 dB; otherwise its whole window is printed
-DRIFT_SPAN = 50e-9
+# a state counts as settled when its last 200 ns move by less than 0.1 dB; otherwise its whole window is printed.
+# Over 50 ns, a level settling with a 200 ns time constant would pass 0.35 dB short of its end.
+DRIFT_SPAN = 200e-9
 DRIFT_DB = 0.1
 NODES = ["xprimary{}sp", "xprimary{}sn", "xsecondary{}sa", "xsecondary{}sb"]
 
@@ -46,16 +47,20 @@ def main():
                 raise envelope.EnvelopeError(f"MODE does not cross half swing just after {edge:.4g} s")
         ends, amplitudes = envelope.track(time, plot["v(out)"], FREQUENCY, SKIP, STOP, WINDOW)
         levels = 20 * np.log10(amplitudes)
-        lows = [bank_node(plot, node)[time >= SKIP].min() for node in NODES]
+        kept = time >= SKIP
+        lows = {}
+        for node in NODES:
+            wave = bank_node(plot, node)[kept]
+            lowest = int(np.argmin(wave))
+            lows[node.format(".")] = (wave[lowest], time[kept][lowest])
         figures = {}
         edges = sorted(STEPS.values()) + [STOP]
         for state, edge in STEPS.items():
             following = edges[edges.index(edge) + 1]
             final = 20 * math.log10(abs(tones.fit(time, plot["v(out)"], FREQUENCY, following - WINDOW, WINDOW)[1][0]))
-            earlier = 20 * math.log10(abs(tones.fit(time, plot["v(out)"], FREQUENCY, following - DRIFT_SPAN - WINDOW,
-                                                     WINDOW)[1][0]))
+            drift = envelope.drift_db(time, plot["v(out)"], FREQUENCY, following, DRIFT_SPAN, WINDOW)
             span = ends <= following
-            settled = abs(final - earlier) < DRIFT_DB
+            settled = abs(drift) < DRIFT_DB
             figures[state] = (envelope.settle_time(ends[span], levels[span], edge, final, TOLERANCE_DB) if settled
                               else following - edge)
             figures[state + "_settled"] = int(settled)
@@ -69,10 +74,14 @@ def main():
     print(f"mode_settled_ff = {figures['ff_settled']}")
     for state in ("bo", "ff"):
         if not figures[state + "_settled"]:
-            print(f"* the {state} state still drifts over its last 50 ns; its settling time is its whole window")
+            print(f"* the {state} state still drifts over its last {DRIFT_SPAN * 1e9:.0f} ns; its settling time is its "
+                  "whole window")
     print(f"mode_pout_bo_dbm = {figures['bo_pout']:.3f}")
     print(f"mode_pout_ff_dbm = {figures['ff_pout']:.3f}")
-    print(f"mode_bank_vmin_v = {min(lows):.4f}")
+    node = min(lows, key=lambda name: lows[name][0])
+    print(f"mode_bank_vmin_v = {lows[node][0]:.4f}")
+    print(f"* lowest bank node {node} at {lows[node][1] * 1e9:.1f} ns; " +
+          ", ".join(f"{name} {low:.4f} V at {moment * 1e9:.1f} ns" for name, (low, moment) in lows.items()))
     return 0
 
 

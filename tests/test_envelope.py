@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pameas import envelope
+from pameas import envelope, tones
 
 FREQUENCY = 2.4e9
 
@@ -39,3 +39,36 @@ def test_short_record_raises():
     time, signal = stepped(1.0, 1.0, 0.0, 3e-9)
     with pytest.raises(envelope.EnvelopeError):
         envelope.track(time, signal, FREQUENCY, 0.0, 1e-9, 2e-9)
+
+
+def settling(stop, tau, start_offset):
+    time = np.linspace(0.0, stop, int(stop * FREQUENCY * 32) + 1)
+    amplitude = 1.0 + start_offset * np.exp(-time / tau)
+    return time, amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+
+
+def test_drift_of_a_known_rise_and_fall():
+    # each 2 ns window reads the level at its middle, here 199 and 399 ns
+    for offset in (-0.5, 0.5):
+        time, signal = settling(400e-9, 100e-9, offset)
+        expected = 20 * np.log10((1 + offset * np.exp(-3.99)) / (1 + offset * np.exp(-1.99)))
+        drift = envelope.drift_db(time, signal, FREQUENCY, 400e-9, 200e-9, 2e-9)
+        assert drift == pytest.approx(expected, rel=0.02)
+        assert np.sign(drift) == -np.sign(offset)
+
+
+def test_drift_of_a_steady_carrier_is_zero():
+    time, signal = stepped(0.7, 0.7, 0.0, 300e-9)
+    assert abs(envelope.drift_db(time, signal, FREQUENCY, 300e-9, 200e-9, 2e-9)) < 1e-3
+
+
+def test_drift_outside_the_record_raises():
+    time, signal = stepped(1.0, 1.0, 0.0, 100e-9)
+    with pytest.raises(tones.WindowError):
+        envelope.drift_db(time, signal, FREQUENCY, 100e-9, 200e-9, 2e-9)
+
+
+def test_drift_without_a_carrier_raises():
+    time, signal = stepped(0.0, 0.0, 0.0, 300e-9)
+    with pytest.raises(envelope.EnvelopeError):
+        envelope.drift_db(time, signal, FREQUENCY, 300e-9, 200e-9, 2e-9)

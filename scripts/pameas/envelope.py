@@ -48,3 +48,15 @@ def settle_time(ends, levels_db, edge, final_db, tolerance_db):
     if last == np.count_nonzero(after) - 1:
         raise EnvelopeError("the level is still outside the band in the last window")
     return float(ends[after][last + 1] - edge)
+
+
+def drift_db(time, signal, frequency, end, span, window):
+    """Carrier level in the window that ends at end, less the level in the window that ends span earlier, in dB."""
+    levels = []
+    for stop in (end - span, end):
+        _, phasors = tones.fit(time, signal, frequency, stop - window, window)
+        amplitude = abs(phasors[0])
+        if not amplitude > 0:
+            raise EnvelopeError(f"no carrier in the window that ends at {stop:.4g} s")
+        levels.append(20 * math.log10(amplitude))
+    return levels[1] - levels[0]
