@@ -25,9 +25,9 @@ XCgate GATE VSS cap_cmim w=57.7u l=57.7u
 
 * bias feeds
 * SB carries little swing, so its 2 kohm can follow MODE in about 60 ns into the ground-side
-* capacitor. SA keeps 27 kohm: off and swinging about 2 V in back-off, it rests where its
+* capacitor. SA's feed is weak: off and swinging about 2 V in back-off, it rests where its
 * junctions let it rather than being held at VDDPA.
 XRsb SB MODE_I VSS rhigh w=1u l=1.5u $ 2.1 kohm
-XRsa SA MODE_I VSS rhigh w=0.5u l=10u $ 27 kohm
+XRsa SA MODE_I VSS rhigh w=0.5u l=37u $ 100 kohm; at 27 kohm the step to FF pulled SA 0.23 V down before the switch closed, to -0.49 V at ff_cold
 XRg GATE MODE_B VSS rhigh w=0.5u l=5u $ 15 kohm; 5 kohm held the gate harder against SA and let SA fall 0.09 V lower in back-off
 .ends bank_secondary
