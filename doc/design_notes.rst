@@ -2150,3 +2150,188 @@ power with the DC terms of voltage and current included, so it printed a
 negative fundamental power at the ports and a negative stage drain efficiency.
 The fundamental is now taken from the carrier phasors alone, and the "before"
 split was recomputed from the same raw files.
+
+Operating point of the core's gain bench
+----------------------------------------
+
+``benches/core_gain.sp`` simulates two copies of the extracted core with the
+bias and control blocks, about 49,000 equations. ngspice's Newton iteration
+failed from its own starting point at tt, ss_hot and ff_cold. Dynamic gmin
+stepping then converged at tt and ss_hot, while at ff_cold true gmin stepping
+failed too and source stepping took most of the bench's 1,138 s in CI. Each
+copy's bias and control nodes now carry a ``.nodeset``: the mean of the
+operating points at tt, ss_hot and ff_cold, written relative to VDDPA where
+that spreads less across the corners. With it the operating point converges
+directly at all three corners. The default solver then spent 25 of its 33 s of
+analysis at tt ordering the matrix, so the deck uses KLU. One state a deck was
+also tried: each state alone still needed gmin stepping without the nodesets.
+
+The figures below are from ``signoff sim signoff/pa_core.toml core_gain``, one
+job, extracted core of revision fdfbeeb, on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FF gain before / after (dB)
+     - BO gain before / after (dB)
+     - Wall time before / after (s)
+   * - tt
+     - 5.7093 / 5.7093
+     - 6.85664 / 6.85664
+     - 117 / 34
+   * - ss_hot
+     - 3.80008 / 3.80008
+     - 6.09363 / 6.09363
+     - 106 / 33
+   * - ff_cold
+     - 7.47204 / 7.47204
+     - 7.37704 / 7.37704
+     - 321 / 33
+
+The three corners in one ``signoff sim`` run took 69 s of wall time (revision
+c73a7d1), against 544 s for the three runs before.
+
+MODE steps held 1 us
+--------------------
+
+In the first MODE-step deck each state lasted 300 ns, and at tt the output was
+still 0.4 dB low at the end of the return to FF while bank_secondary's SB
+discharged and bank_primary's SP and SN climbed back. The deck now holds FF to
+200 ns, BO to 1.2 us and FF to 2.2 us. A state counts as settled when its
+output moves by less than 0.1 dB over its last 200 ns, because over 50 ns a
+level settling with a 200 ns time constant would pass 0.35 dB short of its end.
+The post step names the bank node and the moment of the lowest point.
+
+The old deck's steps were set by the truncation error estimate (median 2.9 ps,
+about 140 points a carrier cycle) rather than by its 8 ps limit. The new deck
+takes trapezoidal steps of at most 12 ps with ``trtol=70``, about 50 points a
+cycle with the drive's edges. Gear at 12 ps read the output 0.5 dB low over the
+first 100 ns at tt, and trapezoidal integration at uniform 8 or 12 ps read it
+within 0.03 dB. Both settings over the old deck's 800 ns window at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gear, reltol 1e-4, old steps
+     - Trapezoidal, 12 ps
+   * - Lowest bank node (V)
+     - -0.1964
+     - -0.1962
+   * - BO output at its end (dBm)
+     - 18.442
+     - 18.428
+   * - FF output at the end (dBm)
+     - 18.335
+     - 18.304
+   * - Output within 0.5 dB after the step to BO (ns)
+     - 95.8
+     - 96.2
+   * - Wall time (s)
+     - 625
+     - 196
+
+The fine run went through ``signoff sim`` and the coarse one ran as a plain
+ngspice deck. The output read 0.01 to 0.04 dB lower throughout. Runs of
+``signoff sim signoff/stepload_pa.toml modestep`` (extracted core, revision
+b76f701 against fdfbeeb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Within 0.5 dB after the step to BO, before / after (ns)
+     - 95.8 / 96.2
+     - 145.8 / 151.2
+     - 81.2 / 81.2
+   * - Within 0.5 dB after the step to FF, before / after (ns)
+     - over 300 / 276.2
+     - over 300 / 267.8
+     - 175.3 / 188.7
+   * - BO output (dBm), before / after
+     - 18.442 / 18.432
+     - 16.505 / 16.539
+     - 19.830 / 19.819
+   * - FF output at the end (dBm), before / after
+     - 18.335 / 18.590
+     - 14.605 / 14.754
+     - 20.877 / 20.915
+   * - Lowest bank node (V), before / after
+     - -0.196 / **-0.321**
+     - -0.114 / -0.214
+     - **-0.348** / **-0.489**
+   * - Wall time, before / after (s)
+     - 625 / 596
+     - 609 / 578
+     - 665 / 647
+
+Every state now settles within its 1 us. The longer back-off state let SA
+settle to its own level, and the lowest node fell at every corner (next
+entry).
+
+SA's feed and the step back to full power
+-----------------------------------------
+
+In the 1 us deck the lowest point is SA of bank_secondary 20 to 70 ns after
+MODE returns to FF, while its switch is still open. At ff_cold SA rested at
+1.94 V in BO and swung 2.2 V each way (trough -0.23 V). After the step its 27 kohm
+feed, now at 0 V on MODE_I, pulled its mean down by 0.23 V in the 21 ns before
+the switch closed, and the output's rise in the first 10 ns raised its swing by
+0.06 V, so the trough reached -0.49 V at 1223 ns. XRsa is now 100 kohm. The
+drawn resistor is 27 um longer, and the core grows to 401.2 by 532.1 um
+(213,490 um2), its drain paths to 0.1193 ohm a side. DRC and LVS pass
+(``signoff run signoff/pa_core.toml --only drc,lvs``). Runs on the redrawn
+core (revision 2fa2cc8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Lowest bank node through MODE steps (V)
+     - -0.196
+     - -0.110
+     - -0.249
+     - -0.204
+     - -0.290
+   * - where and when
+     - SA, FF, 43 ns
+     - SA, 299 ns after the step to FF
+     - SA, 110 ns after the step to FF
+     - SA, FF, 44 ns
+     - SA, FF, 30 ns
+   * - Within 0.5 dB after the step to BO (ns)
+     - 97.0
+     - 151.6
+     - 156.6
+     - 68.3
+     - 82.0
+   * - Within 0.5 dB after the step to FF (ns)
+     - 290.3
+     - 282.8
+     - 397.8
+     - 169.5
+     - 198.2
+   * - Lowest bank node at the top drive level, stress bench (V)
+     - -0.203
+     -
+     -
+     -
+     - -0.298
+
+At ff_cold the trough after the step to FF is now -0.280 V and SA's trough in
+BO -0.143 V, since the weaker feed lets SA rest higher. The
+lowest point is SA's trough in FF, where SA and SB rest at MODE_I's low level,
+so the margin at ff_cold is 10 mV. The stress bench read -0.2032 and
+-0.2981 V before the change. The core's gain bench moved by 0.007 dB at most
+(5.7043 and 6.8534 dB at tt, 3.7954 and 6.0870 dB at ss_hot, 7.4669 and
+7.3769 dB at ff_cold, FF and BO). The drive, model and stability benches were
+not run on the redrawn core.
