@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: setup all tables model layout extract parasitics layout-picture test signoff drive-checks efficiency load-states rating-drive crossings plots clean
+.PHONY: setup all tables model layout extract parasitics layout-picture test signoff drive-checks efficiency load-states rating-drive crossings loadpull plots clean
 
 all: tables model layout extract
 
@@ -88,6 +88,17 @@ rating-drive: $(CORE)
 # every bench at the crossings of the specification's ranges, outside CI; results in build/crossings/results.csv
 crossings:
 	$(PYTHON) scripts/crossings.py --dir build/crossings
+
+# load-pull map of the extracted core in both states at every corner, the network model over its parameter range, the
+# network chosen from the two and its figures from sweeps at its own loads at tt and ff_hot, outside CI; four ngspice
+# runs at once, about 5 CPU-hours and 75 minutes; results go to doc/design_notes.rst, and doc/loadpull.png needs
+# matplotlib
+LOADPULL = $(PYTHON) scripts/loadpull.py --core $(CORE) --dir build/runs/loadpull --jobs 4
+loadpull: $(CORE)
+	mkdir -p build/runs/loadpull
+	{ $(LOADPULL) all && $(LOADPULL) verify --corners tt,ff_hot; } > build/runs/loadpull/summary.txt; \
+	status=$$?; cat build/runs/loadpull/summary.txt; test $$status -eq 0 || exit $$status; \
+	$(PYTHON) scripts/plot_loadpull.py --dir build/runs/loadpull --out doc/loadpull.png
 
 # plots for the README from the last whole sign-off run; needs matplotlib
 plots:
