@@ -614,3 +614,136 @@ mode-line level). No independent review was held for them.
      - The planted fault that moves the model could catch nothing.
      - The model's sweep stops at each state's last transistor level.
      - Model bench, fault ``swapped_mode_lines``.
+
+Review of the second drawn core
+-------------------------------
+
+The second drawn core was reviewed by reading its cells, benches, pending list
+and design notes and by running the whole CI on a clean clone, the burst start
+and MODE step at tt and a fixed-level trapezoid sweep at tt. The plan for the
+rows that still missed was then reviewed by hand calculation by one reviewer
+who had no part in it (findings 19 to 23). Findings 24 and 25 come from trials
+made at the review, and R1 to R5 from the review's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - No.
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The out-of-reach argument for PAE at the FF P1dB at ss_hot lay above
+       the limit.
+     - Ideal class B at 0.92 V on 1.62 V, the network's 72.6% ceiling and
+       the driver at 31 to 34 mW give 22.7 to 23.2%.
+     - A binding row could have been let off without a bound.
+     - The load-pull map gives the measured bound. Over every load the
+       network can present, ss_hot reaches 23.96% and 16.19 dBm, but only
+       at loads near 48 ohm that leave the main figure near 1.7 points.
+       With the main figure at 2.5 points or more at every corner the map
+       gives at most 14.5% and 14.6 dBm at ss_hot (design notes, load-pull
+       map). Three attempts on the stage and driver are recorded under
+       ``doc/attempts/``.
+     - ``make loadpull``, drive bench at ss_hot.
+   * - 20
+     - Scaling the map's PAE by the network efficiency scaled the input
+       power too.
+     - (96.5 - 4.6) / 286 x 0.682 = 21.9% where the chip gives 21.4% at tt.
+     - 0.5 point, the whole margin of the tt target.
+     - The map takes the chip's PAE as (efficiency x port output - Pin) /
+       Pdc, and BO's back-off point at the ports as FF's P1dB output at the
+       load less 4 dB over BO's efficiency.
+     - ``tests/test_loadpull.py``; the map against the drive bench at tt.
+   * - 21
+     - The map's P1dB bound at ss_hot was neither a bound nor a prediction.
+     - The largest port P1dB times its efficiency is not the largest
+       product; an ideal choke leaves out 0.85 ohm a half; a sweep from
+       -2 dBm reads P1dB 1.2 dB low.
+     - The 15 dBm row could have been judged from a wrong number.
+     - The bound is the largest product over every realisable load, the
+       choke carries the winding resistance and the primary's common-mode
+       leakage, and the map uses the drive bench's ladder from -8 dBm.
+     - ``make loadpull``.
+   * - 22
+     - FF's susceptance follows from its conductance.
+     - bank_primary is off in FF, so FF sits about 24 degrees off tune
+       (31.8 + j14.4 mS at tt).
+     - The map could return load pairs that no network presents.
+     - Only parameter sets of one network are evaluated: windings, XCout
+       and the ground-side cap with the kit's switch at the corner, and
+       bank_primary's capacitance in BO only.
+     - ``make loadpull`` (network model against the measured loads).
+   * - 23
+     - The map left out ff_cold.
+     - The best earlier variant would have left ff_cold at 2.55 points.
+     - The 3.0-point target at ff_cold.
+     - The map covers all five corners.
+     - ``make loadpull``.
+   * - 24
+     - BO's driver rest current does not move BO's PAE at the back-off point.
+     - BO's driver replica at 0.6 of FF's moved the main figure from 4.57 to
+       4.49 points at tt and from 2.77 to 2.63 at ff_hot.
+     - The plan's first lever would have cost the main figure.
+     - The levers common to both states were tried first. The driver's
+       loads went from 30 to 25 ohm, which raised PAE at the FF P1dB at
+       every corner that was run.
+     - Drive bench at every corner.
+   * - 25
+     - A wider cascode alone does not lower the knee.
+     - M3 at 1.5 times its width with the network unchanged lowered PAE at
+       P1dB from 21.4 to 18.9% at tt.
+     - A knee change on its own would cost about 2.5 points.
+     - Tried with FF retuned: M3 at 4.5 mm with the primary at 0.93 of its
+       inductance still lowered PAE at P1dB at tt, ss_cold and ss_hot
+       (design notes, stage and driver attempts).
+     - ``doc/attempts/pae_p1db_ff/cascode.txt``, drive bench.
+   * - R1
+     - pa_core's gain bench found its operating point only by stepping.
+     - At ff_cold true gmin stepping failed and source stepping ran for
+       about 16 minutes of the pa_core run's 1,138 s in CI.
+     - CI time.
+     - Each copy's bias and control nodes carry a ``.nodeset`` and the deck
+       uses KLU. The three corners take 69 s in one job, with the same gains
+       to six digits.
+     - pa_core sign-off (``core_gain``).
+   * - R2
+     - M1's source stripes were rated by the wrong current.
+     - The script compared the stripe's whole current with 0.16 mA and
+       called the stripe within rating for the average. The current beyond
+       the Metal2 strap is 0.6 of the stripe's, and the mean at ff_cold is
+       80 mA a side, not a third of the peak.
+     - Electromigration margin of the source bus.
+     - M1's source stripes are 0.29 um wide over the whole finger, and the
+       script prints the current beyond the strap at the peak (0.371 mA,
+       over) and for the mean at ff_cold (0.229 mA, within 0.29 mA).
+     - Layout script's print, ``signoff/pending`` (stripe_current).
+   * - R3
+     - CI ran about 70 minutes against an aim of 30.
+     - pa_core's spec check 1,138 s, stepload_pa's 2,465 s, the MODE-step
+       deck about 17 minutes a corner.
+     - Slow landings.
+     - R1, and the MODE-step deck on 12 ps trapezoidal steps. Each bench's
+       wall time is recorded in the design notes.
+     - CI time in the README.
+   * - R4
+     - The MODE-step deck ended before the return to FF had settled.
+     - At tt the output was still 0.4 dB low 300 ns after MODE returned to
+       FF, so ``mode_settled_ff`` read 0 at tt and ss_hot.
+     - The MODE set-up time could not be stated.
+     - Each state is held 1 us, drift is judged over the last 200 ns, and
+       both settling times are printed. Holding BO that long let SA rest
+       higher and dip to -0.49 V at ff_cold after the step back, so SA's
+       feed went from 27 to 100 kohm.
+     - MODE-step bench at every corner (``mode_bank_vmin``).
+   * - R5
+     - The drive ladder's first level read the gain low.
+     - At tt the first level read 12.56 dB where the same level held from
+       zero drive settles at 12.80 dB.
+     - P1dB's reference was 0.24 dB low.
+     - The first level is held 30 ns longer and reads 12.775 dB; the map
+       uses the same ladder.
+     - Drive bench, ``make loadpull``.
