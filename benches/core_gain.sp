@@ -7,7 +7,7 @@ transducer gain of pa_core at 2.4 GHz from a source with the driver's output res
 * KLU, because the default solver spent 25 of its 33 s of analysis at tt ordering the two extracted copies
 .option klu method=gear reltol=1e-4 rshunt=1e12
 
-* 30 ohm a side, near the driver's rppd loads (25 ohm, 27.6 ohm at wcs), 1 V differential
+* the driver's 30 ohm rppd loads, 1 V differential
 vsp source_p 0 dc 0 ac 0.5
 vsn source_n 0 dc 0 ac 0.5 180
 

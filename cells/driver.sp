@@ -12,10 +12,8 @@ xbiasn VG_DRV GN GND rppd w=1u l=19u b=0 ; 5 kohm
 * loads
 * the output cannot rise above VDD, and against about 3 pf of load the rise is
 * rc-limited, so a larger resistor lowers the swing at VDD 1.08 V
-* at the ss_hot P1dB with 33 ohm the output rises from 0.11 v for about 190 ps and stops at 0.84 v, an rc of
-* about 140 ps. with 27.6 ohm it reaches 0.89 v there, for 13% more driver current.
-xloadp VDD OUTP GND rppd w=50u l=4.55u b=0 ; 25 ohm, 27.6 ohm at wcs
-xloadn VDD OUTN GND rppd w=50u l=4.55u b=0 ; 25 ohm
+xloadp VDD OUTP GND rppd w=50u l=5.5u b=0 ; 30 ohm, 33 ohm at wcs
+xloadn VDD OUTN GND rppd w=50u l=5.5u b=0 ; 30 ohm
 
 * common source pair, class ab
 * 10 ma a side at rest, 17 ua/um and gm/id 11 (gm/id table sg13_lv_nmos_l130n), rising to about 20 ma at full drive
