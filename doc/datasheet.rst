@@ -412,7 +412,9 @@ Model
 
 ``model/stepload_pa.va`` is a behavioural model of the whole amplifier for
 runs that are too long for the transistors, such as two-tone IMD3 and PAE in
-back-off steps. OpenVAF compiles it (``make model``), and ngspice loads it
+back-off steps. Its IMD3 is not a figure of the circuit. On the transistors,
+two-tone IMD3 at tt and ss_hot falls below 25 dBc, lower than the model's.
+OpenVAF compiles it (``make model``), and ngspice loads it
 with ``pre_osdi``. It uses no time-domain function. Each side is a memoryless
 cubic transconductor driven by half the differential input voltage v, and the
 two sides drive the same transformer (``cells/xfmr.sp``) through each state's
@@ -525,14 +527,14 @@ extrapolated, and compares PAE at the back-off point, then runs two tones
      - 6.04
      - 3.12
      - 3.78
-   * - IMD3, FF, each tone 6 dB below the FF P1dB (dBc)
+   * - IMD3 of the model (not the circuit's), FF, each tone 6 dB below the FF P1dB (dBc)
      - at least 25 (stretch)
      - 29.4
      - 30.8
      - 32.2
      - 27.6
      - 29.9
-   * - IMD3, BO, at the same tone power (dBc)
+   * - IMD3 of the model (not the circuit's), BO, at the same tone power (dBc)
      -
      - 22.6
      - 39.4

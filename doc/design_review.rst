@@ -623,7 +623,8 @@ and design notes and by running the whole CI on a clean clone, the burst start
 and MODE step at tt and a fixed-level trapezoid sweep at tt. The plan for the
 rows that still missed was then reviewed by hand calculation by one reviewer
 who had no part in it (findings 19 to 23). Findings 24 and 25 come from trials
-made at the review, and R1 to R5 from the review's own runs.
+made at the review, R1 to R5 from the review's own runs, and R6 from a later
+two-tone run on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -747,3 +748,9 @@ made at the review, and R1 to R5 from the review's own runs.
      - The first level is held 30 ns longer and reads 12.775 dB; the map
        uses the same ladder.
      - Drive bench, ``make loadpull``.
+   * - R6
+     - The model's two-tone IMD3 was given as the amplifier's.
+     - On the transistors, two-tone IMD3 at tt and ss_hot falls below 25 dBc.
+     - Linearity misread.
+     - The model's IMD3 is labelled as the model's alone.
+     - Datasheet and README text.

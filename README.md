@@ -27,7 +27,9 @@ clone, with the drawn core as its extracted netlist (capacitance only, one
 instance a schematic device, with the drawn buses' resistance at its ports)
 and the other blocks as schematics. The model rows come from the model bench
 of that run, fitted at each corner to its own transistor levels on the same
-netlist. Bold figures miss their limit and stand in `signoff/pending`.
+netlist. The model's IMD3 is not a figure of the circuit: on the transistors,
+two-tone IMD3 at tt and ss_hot falls below 25 dBc, lower than the model's.
+Bold figures miss their limit and stand in `signoff/pending`.
 `doc/datasheet.rst` gives every figure with its run.
 
 | Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -62,7 +64,7 @@ netlist. Bold figures miss their limit and stand in `signoff/pending`.
 | Model PAE error at 4 dB below FF P1dB, FF | points | at most 2 | 0.37 | 0.16 | 0.39 | 0.38 | 0.89 |
 | Model PAE error at 4 dB below FF P1dB, BO | points | at most 2 | 0.13 | 0.05 | 0.10 | 0.02 | 0.23 |
 | PAE gain of BO from the model (project row) | points | at least 2.5 | 4.80 | 3.51 | 6.04 | 3.12 | 3.78 |
-| IMD3 from the model, FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 29.4 | 30.8 | 32.2 | 27.6 | 29.9 |
+| IMD3 of the model (not the circuit's), FF, tones 6 dB below FF P1dB (stretch) | dBc | at least 25 | 29.4 | 30.8 | 32.2 | 27.6 | 29.9 |
 
 "Over 300" means the output still drifted over the last 50 ns of the 300 ns
 that the MODE-step bench holds each state. The pa_core sign-off of the same
