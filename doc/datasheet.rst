@@ -414,6 +414,9 @@ Model
 runs that are too long for the transistors, such as two-tone IMD3 and PAE in
 back-off steps. Its IMD3 is not a figure of the circuit. On the transistors,
 two-tone IMD3 at tt and ss_hot falls below 25 dBc, lower than the model's.
+That comes from two-tone runs of the whole amplifier with the extracted core
+in FF, each output tone 6 dB below the corner's FF P1dB; no bench of the
+project makes them, and the model bench runs two tones on the model alone.
 OpenVAF compiles it (``make model``), and ngspice loads it
 with ``pre_osdi``. It uses no time-domain function. Each side is a memoryless
 cubic transconductor driven by half the differential input voltage v, and the

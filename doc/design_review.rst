@@ -752,5 +752,5 @@ two-tone run on the transistors.
      - The model's two-tone IMD3 was given as the amplifier's.
      - On the transistors, two-tone IMD3 at tt and ss_hot falls below 25 dBc.
      - Linearity misread.
-     - The model's IMD3 is labelled as the model's alone.
-     - Datasheet and README text.
+     - IMD3 labelled as the model's alone.
+     - Not covered: no bench runs two tones on the transistors.

@@ -27,10 +27,13 @@ clone, with the drawn core as its extracted netlist (capacitance only, one
 instance a schematic device, with the drawn buses' resistance at its ports)
 and the other blocks as schematics. The model rows come from the model bench
 of that run, fitted at each corner to its own transistor levels on the same
-netlist. The model's IMD3 is not a figure of the circuit: on the transistors,
-two-tone IMD3 at tt and ss_hot falls below 25 dBc, lower than the model's.
-Bold figures miss their limit and stand in `signoff/pending`.
+netlist. Bold figures miss their limit and stand in `signoff/pending`.
 `doc/datasheet.rst` gives every figure with its run.
+
+The model's IMD3 is not a figure of the circuit: on the transistors, two-tone
+IMD3 at tt and ss_hot falls below 25 dBc, lower than the model's. That comes
+from two-tone runs of the whole amplifier with the extracted core, which no
+bench of the project makes (datasheet, Model).
 
 | Figure | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
