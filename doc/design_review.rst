@@ -750,7 +750,7 @@ two-tone run on the transistors.
      - Drive bench, ``make loadpull``.
    * - R6
      - The model's two-tone IMD3 was given as the amplifier's.
-     - On the transistors, two-tone IMD3 at tt and ss_hot falls below 25 dBc.
+     - The transistors' two-tone IMD3 at tt and ss_hot falls below 25 dBc.
      - Linearity misread.
      - IMD3 labelled as the model's alone.
      - Not covered: no bench runs two tones on the transistors.
