@@ -1709,6 +1709,14 @@ Failures met while drawing and checking the second core
   net names and failed after its runs. It now checks the given netlist too.
 - pa_core's corners had no ``vdd_core``, which the new gain bench's bias block
   needs, so its first sign-off run gave no value. The corners now carry it.
+- TopMetal2 beside a line wider than 5 um needs 5 um of space over a run of
+  more than 50 um (TM2.bR). The 20 um gate pads of the two sides' inner
+  input-cap columns face each other for 117 um across the centre line, so
+  each starts at its gate spine's inner edge, 2.5 um from the line, and the
+  two stand 5.0 um apart. The kit's KLayout deck on KLayout 0.30.8 does not
+  report this pair when it is too close: its TM2.bR check, a separation
+  against the wide lines with a projection limit, gave no marker with the
+  pads 4.2 um apart, where a space check with the same limit marks them.
 
 Where the power goes
 --------------------

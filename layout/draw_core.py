@@ -415,8 +415,9 @@ class Core:
             canvas.box("m5", min(inner[2], outer[2]) - 5.0, middle - 2.0, max(inner[0], outer[0]) + 5.0, middle + 2.0)
             canvas.label("INP" if side < 0 else "INN", "m5", (inner[0] + inner[2]) / 2, middle)
 
-            # gate pads: the inner column's pad sits under the gate spine
-            pads = [[self.top_plate(plate, centre=side * (a["gp"][0] + 8.0) if k == 0 else None) for plate in column]
+            # gate pads: the inner column's 20 um pad starts at the gate spine's inner edge, so the two sides' pads
+            # stand 2 gp[0] = 5 um apart, the space beside a line wider than 5 um over a run of over 50 um (TM2.bR)
+            pads = [[self.top_plate(plate, centre=side * (a["gp"][0] + 10.0) if k == 0 else None) for plate in column]
                     for k, column in enumerate(plates)]
             for column in pads:
                 canvas.box("tm2", column[0][0], column[0][1], column[1][2], column[1][3])
