@@ -1713,10 +1713,12 @@ Failures met while drawing and checking the second core
   more than 50 um (TM2.bR). The 20 um gate pads of the two sides' inner
   input-cap columns face each other for 117 um across the centre line, so
   each starts at its gate spine's inner edge, 2.5 um from the line, and the
-  two stand 5.0 um apart. The kit's KLayout deck on KLayout 0.30.8 does not
-  report this pair when it is too close: its TM2.bR check, a separation
-  against the wide lines with a projection limit, gave no marker with the
-  pads 4.2 um apart, where a space check with the same limit marks them.
+  two stand 5.0 um apart (GDS of ``make layout``, revision 86f3562). The
+  kit's KLayout deck on KLayout 0.30.8 does not report this pair when it is
+  too close: its TM2.bR check, a separation against the wide lines with a
+  projection limit, gave no marker with the pads 4.2 um apart (``run_drc.py``
+  on the GDS of revision ba6f68a), where a space check with the same limits
+  marks them.
 
 Where the power goes
 --------------------
